@@ -1,0 +1,44 @@
+* whole : whole modulator, transient record of DOUT
+* ----------------------------------------------------------------------------
+* whole.sp : whole modulator, transient record of DOUT
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/modulator_core.spice
+.include $ROOT/spice/control_cosim.spice
+.include $ROOT/spice/modulator.spice
+
+* record: coherent tone in bin 5 of 512 clocks, fixed phase
+.param vin_dc        = 0
+.param vin_amp       = 0.5
+.param vin_bin       = 5
+.param vin_phase     = 0
+.param record_clocks = 512
+.param settle_clocks = 16
+.param noise_rms     = 0
+* reset, int_reset and the output register come first
+.param lead_clocks   = 14
+.param stop_clocks   = {lead_clocks + settle_clocks + record_clocks}
+
+.include $ROOT/benches/modulator_fixture.inc
+
+* The SC nodes and latches leave no DC solution, so the record starts
+* from discharged nodes with the supplies up.
+* Whole-circuit records run trapezoidal at reltol 1e-3 with KLU, which costs
+* about a third of the CPU of gear at 1e-4 (block benches keep the latter).
+.option reltol=1e-3 method=trap klu
+.tran 1n {stop_clocks*tclk} 0 1n uic
+
+.control
+set noaskquit
+
+save v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.int_reset)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dout.txt v(xdut.int_reset) v(dout3) v(dout2) v(dout1) v(dout0)
+rusage all
+.endc
+.end

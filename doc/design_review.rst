@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings on the modulator plan
+.. ---------------------------------------------------------------------------
+
+==============================
+Modulator design review record
+==============================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work against the requirements, by
+working concrete cases through it and recomputing its budgets. Each finding
+below was fixed in the plan, and no limit was eased. The last column names
+the test or run that covers it in this project, or says that it is not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tone bench at tt: 900 devices at 930 timepoints a clock cost 26 s a
+       clock, so 528 clocks take 3.8 h, past the CI limit.
+     - fatal
+     - CPU table rebuilt from cost per device, iteration and timepoint, with
+       a target of 150 timepoints a clock. Short dc records, power split in
+       two, faults aimed at short benches.
+     - CPU per clock of the whole circuit measured at tt and recorded in the
+       README; CI wall time.
+   * - 2
+     - Any -6 dBFS tone: the quantization noise was understated by 7 dB, so
+       the stretch SNDR was lost.
+     - serious
+     - Budget corrected; Cs1 = 1.0 pF and Ci1 = 2.0 pF.
+     - tone row at tt. The model's sndr rows and the ideal-loop known answer
+       are not built yet.
+   * - 3
+     - Codes 7 and 8 at ss_cold: with Ru = 300 ohm the DAC path settles to
+       only 4 to 9 %, costing about 3 dB.
+     - serious
+     - Ru = 100 ohm, p2 network time constant at most 1.7 ns at ss_cold.
+     - tone row at tt and dc rows at every corner. The DAC settling figure
+       for the model is not built yet.
+   * - 4
+     - dc_pos at ss_cold: full scale undefined, and a small trim switch in
+       series shrinks FS by 2.2 %.
+     - serious
+     - FS is the constant (30/31)(VREFP - VREFN), trim switch at most
+       6 ohm at ss_cold, references fed through 1 ohm.
+     - trim bench (fs_trimmed, fs_untrimmed) and dc rows at every corner.
+   * - 5
+     - Ladder units of 4.4 um^2 give a 0.75 % unit sigma and unshaped DAC
+       errors worth 59 to 64 dB.
+     - serious
+     - Ladder units of at least 100 um^2.
+     - dnl and trim rows under mismatch. The model's mismatch sweep is not
+       built yet.
+   * - 6
+     - dc_zero without mismatch rests on the symmetric point, comparator 7
+       balanced and DOUT unknown.
+     - serious
+     - Seeded thermal noise from a .noise estimate at the input of every
+       whole-circuit bench, which fails on an unknown DOUT bit.
+     - dc_zero at every corner, and the unknown-bit check of every
+       whole-circuit record.
+   * - 7
+     - cm_step at ss_cold with the input common mode at 0.50 V puts the OTA
+       input common mode at 0.41 V and the tail in triode.
+     - serious
+     - Input stage saturated over VCMI +-0.12 V at ss_cold, input common
+       mode stepped both ways.
+     - cm_step (cm_settle) at every corner, both step directions.
+   * - 8
+     - The start-up deck held the bias alone, without the OTA tail that the
+       row measures.
+     - serious
+     - The startup deck holds bias, both integrators and clockgen, with a
+       stated supply ramp.
+     - startup row at every corner.
+   * - 9
+     - A 512-clock record has 16 in-band bins, and the ideal loop reads 61.5
+       to 66.8 dB across bins and phases.
+     - serious
+     - One fixed coherent bin, phase and noise seed in the tone bench.
+     - tone row. The model's record of the spread is not built yet.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the requirements found the two cases
+below, which hold for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A bias held in its zero-current state scores 0 us on the start-up row,
+       because the tail current is flat at leakage and is compared with its
+       own last sample. A bias still rising at the end of a 5 us record is
+       scored the same way.
+     - serious
+     - The final value comes from the conducting operating point at the same
+       corner. The supply ramps from discharged nodes and the record runs
+       past 10 us after the supply reaches 90 %. A record that does not end
+       within 5 % of the final value fails.
+     - startup row at every corner.
+   * - 11
+     - The second integrator's common-mode loop is never shown stable. In p2
+       OTA2 drives a much lighter load than OTA1, so its common-mode loop
+       crosses over two to three times higher.
+     - serious
+     - cm_step also steps integrator 2 with its quantizer load, on both
+       phases, held to the same 10-clock limit, with its overshoot within a
+       phase printed.
+     - cm_settle_int2 row of the project's own configuration, every corner.
