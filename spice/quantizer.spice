@@ -11,20 +11,37 @@
 * ----------------------------------------------------------------------------
 * Input select
 * ----------------------------------------------------------------------------
-* Wide gates: the bottom plates of all 15 comparators swing to the input
-* at the start of p1 and must settle before the latch fires 3 ns later.
-XMLP qinp loop_openb x2p vss sg13_lv_nmos w=32u l=0.45u ng=4 m=1
-XMLQ x2p loop_open qinp vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
-XMLN qinn loop_openb x2n vss sg13_lv_nmos w=32u l=0.45u ng=4 m=1
-XMLO x2n loop_open qinn vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
-XMTP qinp loop_open vinp vss sg13_lv_nmos w=32u l=0.45u ng=4 m=1
-XMTQ vinp loop_openb qinp vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
-XMTN qinn loop_open vinn vss sg13_lv_nmos w=32u l=0.45u ng=4 m=1
-XMTO vinn loop_openb qinn vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+XMLP selp loop_openb x2p  vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMLQ x2p  loop_open  selp vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+XMLN seln loop_openb x2n  vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMLO x2n  loop_open  seln vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+XMTP selp loop_open  vinp vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMTQ vinp loop_openb selp vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+XMTN seln loop_open  vinn vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMTO vinn loop_openb seln vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
 
-* input bus wire loads
+* ----------------------------------------------------------------------------
+* Input bus
+* ----------------------------------------------------------------------------
+* The signal capacitors of all 15 comparators hang on qinp and qinn, so the
+* bus swings from vcm to the input at every p1 and must settle before the
+* latch fires 3 ns later. The p1 gates match the select gates for that reason.
+XMBP qinp p1  selp vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMBQ selp p1b qinp vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+XMBN qinn p1  seln vss  sg13_lv_nmos w=32u l=0.45u ng=4 m=1
+XMBO seln p1b qinn vddd sg13_lv_pmos w=32u l=0.45u ng=4 m=1
+
+* bus to vcm in p2, a full half period to settle
+XMRP qinp p2  vcm  vss  sg13_lv_nmos w=16u l=0.45u ng=2 m=1
+XMRQ vcm  p2b qinp vddd sg13_lv_pmos w=16u l=0.45u ng=2 m=1
+XMRN qinn p2  vcm  vss  sg13_lv_nmos w=16u l=0.45u ng=2 m=1
+XMRO vcm  p2b qinn vddd sg13_lv_pmos w=16u l=0.45u ng=2 m=1
+
+* wire loads
 XCIP qinp vss cparasitic C=20f
 XCIN qinn vss cparasitic C=20f
+XCSP selp vss cparasitic C=5f
+XCSN seln vss cparasitic C=5f
 
 * ----------------------------------------------------------------------------
 * Comparators, thresholds tap(2j+1) - tap(29-2j)
