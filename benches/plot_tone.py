@@ -17,7 +17,7 @@ from measure.record import FCLK, deck_params, record_codes
 from measure.spectrum import sndr_db
 
 record, image = Path(sys.argv[1]), Path(sys.argv[2])
-params = deck_params(Path(__file__).with_name("tone.sp"))
+params = deck_params(Path(__file__).with_name("whole.sp"))
 count = int(params["record_clocks"])
 vddd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
 levels = level(record_codes(record, count, int(params["settle_clocks"]), vddd))

@@ -59,8 +59,10 @@ yet.
        errors worth 59 to 64 dB.
      - serious
      - Ladder units of at least 100 um^2.
-     - dnl and trim rows under mismatch. The model's mismatch sweep is not
-       built yet.
+     - trim row under mismatch (10 samples) in CI. The dnl bench runs
+       outside CI (46 min of CPU a sample); 2 of its 10 samples are
+       recorded.
+       The model's mismatch sweep is not built yet.
    * - 6
      - dc_zero without mismatch rests on the symmetric point, comparator 7
        balanced and DOUT unknown.
@@ -68,7 +70,7 @@ yet.
      - Seeded thermal noise from a .noise estimate at the input of every
        whole-circuit bench, which fails on an unknown DOUT bit.
      - dc_zero at every corner, and the unknown-bit check of every
-       whole-circuit record.
+       whole-circuit record (tone, dc and power benches).
    * - 7
      - cm_step at ss_cold with the input common mode at 0.50 V puts the OTA
        input common mode at 0.41 V and the tail in triode.

@@ -26,11 +26,66 @@ The loop is X1[n+1] = X1[n] + 0.5 (U[n] - V[n]), X2[n+1] = X2[n] + 2 (X1[n] - V[
 V[n] = Q(X2[n]), so the noise transfer is (1 - z^-1)^2. Full scale is
 FS = (30/31)(VREFP - VREFN) = 0.4839 V, and code k stands for (2k/15 - 1) FS.
 
-## 2 Results
+## 2 Pins
 
-RESULTS_TABLE
+The IP has the pins below.
 
-## 3 Set-up and use
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VDDD | supply | analog and digital supplies, 1.14 to 1.32 V |
+| VSS | ground | one ground for both supplies |
+| VREFP, VREFN | input | ladder reference, 0.85 V and 0.35 V |
+| VCM | input | common-mode reference, 0.60 V |
+| VINP, VINN | input | differential input about VCM, range +-FS |
+| CLK | input | 32 MHz clock, 50 % duty |
+| RST_N | input | asynchronous reset, active low |
+| TEST_EN | input | test mode: loop open, quantizer fed from VINP and VINN |
+| TEST_SEL[4:0] | input | test mux channel (0 off, 1 to 4 X1P X1N X2P X2N, 5 to 20 levels 0 to 15) |
+| TRIM[3:0] | input | full-scale trim, mid code 8, about 0.4 % FS a step |
+| DOUT[3:0] | output | output code, binary, registered on the falling CLK edge |
+| ATEST | analog output | test pin behind the test mux, a series rppd and secondary ESD diodes |
+
+After reset the controller holds the integrators in reset (int_reset) for 8
+clocks and then lets the loop run. Each phase of the clock generator drives
+the switches of both integrators and the comparators: the integrators sample
+on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
+
+## 3 Results
+
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/modulator.toml`, whole), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS tone, 1 MHz band | >= 60 dB | 65.50 | | | tone |
+| Mean-code error at -0.5 FS | +-0.5 % FS | -0.026 | no figure (1) | -0.026 | dc_neg |
+| Mean-code error at 0 FS | +-0.5 % FS | no figure (2) | no figure (1) | 0.000 | dc_zero |
+| Mean-code error at +0.5 FS | +-0.5 % FS | 0.013 | no figure (1) | 0.039 | dc_pos |
+| Power, converting the tone | <= 4 mW | 1.88 | | | power |
+| OTA DC gain into 1 pF | >= 55 dB | 65.6 | 68.0 | 62.4 | ota_ac |
+| OTA unity-gain frequency | >= 150 MHz | 255 | 230 | 300 | ota_ac |
+| OTA phase margin | >= 55 deg | 78.4 | 79.0 | 76.7 | ota_ac |
+| Integrator 1 common-mode settling | <= 10 clocks | 0 | 3 | 2 | cm_step |
+| Integrator 2 common-mode settling | <= 10 clocks | 0 | 3 | 2 | cm_step |
+| Integrator 2 common-mode overshoot | <= 5 mV | 0 | 0.22 | 0.24 | cm_step |
+| Bias start-up after 90 % of the supply | <= 10 us | 0.148 | 0.242 | 0.116 | startup |
+| Full-scale error after trim, 10 samples | +-0.5 % FS | -0.087 to -0.071 | | | trim |
+| Full-scale error before trim, 10 samples | reported | -0.087 to -0.071 | | | trim |
+| Trim codes left spare, 10 samples | >= 2 (stretch) | 7 | | | trim |
+| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.352, 0.361 (2 samples) | | | dnl, outside CI |
+
+(1) At ss_cold 10 to 15 of the 84 sampled clocks read unknown DOUT bits, because the comparator next to X2 does not resolve by the falling CLK edge. (2) The record stopped 1.2 clocks before its end on a time step too small in the test mux clamp. Both are open in signoff/pending, with the model rows, the DNL row and the controller's bench and flow. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
+
+The power splits into 1.44 mW from VDDA, 0.22 mW from VDDD, 0.14 mW from VREFP, 0.06 mW sunk by VREFN, 0.004 mW from VCM and 0.020 mW for the controller's gate netlist, simulated as transistors over 32 clocks of the recorded comparator codes.
+
+### 3.1 Simulation cost
+
+The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 7.70 s of CPU a clock at 448 time points a clock (rejected time points included), against a target of 150 time points and about 5 s a clock, so the 542-clock tone record took about 70 minutes of one core. The whole circuit holds 857 MOS (465 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. The settings tried and what each cost are in doc/notes/whole_cpu.md. CI runs the whole sign-off in about 85 minutes on 8 cores, and the tone record is its longest run.
+
+The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `benches/plot_tone.py` from the record of that run).
+
+![Output spectrum of the -6 dBFS tone at tt](doc/tone_spectrum.png)
+
+## 4 Set-up and use
 
 Two commands do all the set-up on a fresh machine with the kit and the EDA
 tools of this project's machine image (ngspice 45 with d_cosim and Icarus,
@@ -51,7 +106,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints. `.ci/run` builds everything, runs the tests
 and then the whole sign-off.
 
-## 4 Files
+## 5 Files
 
 The table below lists where each part lives.
 

@@ -5,3 +5,5 @@ The dnl bench (quantizer, ladder, clock generator and DAC, 272 clocks) did not f
 Shortened records (4 settling clocks and a 32-clock ramp, two hits per code, no DAC) were run outside signoff at tt, ss_cold and ff_hot to check the function. The 272-clock record needs a longer time-out, fewer hits per code or a lighter comparator before the 10-sample row can run in CI.
 
 After the comparator moved to the shared input bus (31 devices instead of 45, 481 quantizer devices instead of 683), a 20-clock copy of the dnl deck with the DAC and a ramp through all codes took 263 s at tt, or 13.1 s per clock, against 334 s (16.7 s per clock) for the old cells in the same deck. The full 272-clock record therefore still needs about 60 minutes for each sample and does not fit the 30-minute limit.
+
+With the lighter comparator the full 272-clock record ran outside CI for two mismatch samples at tt, in 46 min each (`signoff sim benches/dnl.toml dnl --corner tt --samples 2 -j 2`), and read 0.352 and 0.361 LSB. The ten samples of the row would take about 7.7 hours of CPU, so the bench stays out of CI's configuration and runs by `make dnl`.
