@@ -52,7 +52,7 @@ on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/modulator.toml`, whole), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
+The figures below come from one run of `.ci/run` on a clean clone of commit daae13d (`signoff run signoff/modulator.toml`, whole, 86 minutes on 8 cores), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
