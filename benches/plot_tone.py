@@ -13,11 +13,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.codes import level
+from measure.whole import WHOLE_DECK
 from measure.record import FCLK, deck_params, record_codes
 from measure.spectrum import sndr_db
 
 record, image = Path(sys.argv[1]), Path(sys.argv[2])
-params = deck_params(Path(__file__).with_name("whole.sp"))
+params = deck_params(WHOLE_DECK)
 count = int(params["record_clocks"])
 vddd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
 levels = level(record_codes(record, count, int(params["settle_clocks"]), vddd))
