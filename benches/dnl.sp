@@ -65,9 +65,11 @@ xladder vrefp vrefn
 + trim_sel0 trim_sel1 trim_sel2 trim_sel3 trim_sel4 trim_sel5 trim_sel6 trim_sel7 trim_sel8 trim_sel9 trim_sel10 trim_sel11 trim_sel12 trim_sel13 trim_sel14 trim_sel15
 + 0 ladder
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db latch vddd 0 clockgen
+* the bias cell gives vcmi, the comparators' reset level
+xbias vbp vcp vcn vbn vcmi vddd 0 bias
 xdut x2p x2n vinp vinn
 + tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29
-+ vcm loop_open loop_openb latch p1 p1b p2 p2b
++ vcm vcmi loop_open loop_openb latch p1 p1b p2 p2b
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
 + vddd 0 quantizer

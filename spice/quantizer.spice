@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt quantizer x2p x2n vinp vinn tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29
-+ vcm loop_open loop_openb latch p1 p1b p2 p2b
++ vcm vcmi loop_open loop_openb latch p1 p1b p2 p2b
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
 + vddd vss
@@ -45,21 +45,22 @@ XCSN seln vss cparasitic C=5f
 
 * ----------------------------------------------------------------------------
 * Comparators, thresholds tap(2j+1) - tap(29-2j)
-* ----------------------------------------------------------------------------
-XCMP0  qinp qinn tap1  tap29 vcm latch p1 p1b p2 p2b t0  tb0  vddd vss comparator
-XCMP1  qinp qinn tap3  tap27 vcm latch p1 p1b p2 p2b t1  tb1  vddd vss comparator
-XCMP2  qinp qinn tap5  tap25 vcm latch p1 p1b p2 p2b t2  tb2  vddd vss comparator
-XCMP3  qinp qinn tap7  tap23 vcm latch p1 p1b p2 p2b t3  tb3  vddd vss comparator
-XCMP4  qinp qinn tap9  tap21 vcm latch p1 p1b p2 p2b t4  tb4  vddd vss comparator
-XCMP5  qinp qinn tap11 tap19 vcm latch p1 p1b p2 p2b t5  tb5  vddd vss comparator
-XCMP6  qinp qinn tap13 tap17 vcm latch p1 p1b p2 p2b t6  tb6  vddd vss comparator
-XCMP7  qinp qinn tap15 tap15 vcm latch p1 p1b p2 p2b t7  tb7  vddd vss comparator
-XCMP8  qinp qinn tap17 tap13 vcm latch p1 p1b p2 p2b t8  tb8  vddd vss comparator
-XCMP9  qinp qinn tap19 tap11 vcm latch p1 p1b p2 p2b t9  tb9  vddd vss comparator
-XCMP10 qinp qinn tap21 tap9  vcm latch p1 p1b p2 p2b t10 tb10 vddd vss comparator
-XCMP11 qinp qinn tap23 tap7  vcm latch p1 p1b p2 p2b t11 tb11 vddd vss comparator
-XCMP12 qinp qinn tap25 tap5  vcm latch p1 p1b p2 p2b t12 tb12 vddd vss comparator
-XCMP13 qinp qinn tap27 tap3  vcm latch p1 p1b p2 p2b t13 tb13 vddd vss comparator
-XCMP14 qinp qinn tap29 tap1  vcm latch p1 p1b p2 p2b t14 tb14 vddd vss comparator
+* The latch pairs' gates reset to vcmi (about 0.3 V), not to vcm, so the PMOS
+* pairs keep their overdrive at 1.14 V and -40 C.
+XCMP0  qinp qinn tap1  tap29 vcmi latch p1 p1b p2 p2b t0  tb0  vddd vss comparator
+XCMP1  qinp qinn tap3  tap27 vcmi latch p1 p1b p2 p2b t1  tb1  vddd vss comparator
+XCMP2  qinp qinn tap5  tap25 vcmi latch p1 p1b p2 p2b t2  tb2  vddd vss comparator
+XCMP3  qinp qinn tap7  tap23 vcmi latch p1 p1b p2 p2b t3  tb3  vddd vss comparator
+XCMP4  qinp qinn tap9  tap21 vcmi latch p1 p1b p2 p2b t4  tb4  vddd vss comparator
+XCMP5  qinp qinn tap11 tap19 vcmi latch p1 p1b p2 p2b t5  tb5  vddd vss comparator
+XCMP6  qinp qinn tap13 tap17 vcmi latch p1 p1b p2 p2b t6  tb6  vddd vss comparator
+XCMP7  qinp qinn tap15 tap15 vcmi latch p1 p1b p2 p2b t7  tb7  vddd vss comparator
+XCMP8  qinp qinn tap17 tap13 vcmi latch p1 p1b p2 p2b t8  tb8  vddd vss comparator
+XCMP9  qinp qinn tap19 tap11 vcmi latch p1 p1b p2 p2b t9  tb9  vddd vss comparator
+XCMP10 qinp qinn tap21 tap9  vcmi latch p1 p1b p2 p2b t10 tb10 vddd vss comparator
+XCMP11 qinp qinn tap23 tap7  vcmi latch p1 p1b p2 p2b t11 tb11 vddd vss comparator
+XCMP12 qinp qinn tap25 tap5  vcmi latch p1 p1b p2 p2b t12 tb12 vddd vss comparator
+XCMP13 qinp qinn tap27 tap3  vcmi latch p1 p1b p2 p2b t13 tb13 vddd vss comparator
+XCMP14 qinp qinn tap29 tap1  vcmi latch p1 p1b p2 p2b t14 tb14 vddd vss comparator
 
 .ends quantizer

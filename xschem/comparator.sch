@@ -11,7 +11,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 30 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=refp}
 C {ipin.sym} -400 90 0 0 {name=p4 lab=refn}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -400 120 0 0 {name=p5 lab=vreset}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=latch}
 C {ipin.sym} -400 180 0 0 {name=p7 lab=p1}
 C {ipin.sym} -400 210 0 0 {name=p8 lab=p1b}
@@ -74,24 +74,15 @@ and the charge injected when the p2 gates open only moves its common mode.} 900 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MTP l=0.45u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 0 {name=l33 lab=gp}
 C {lab_pin.sym} 1480 250 0 0 {name=l34 lab=p2}
-C {lab_pin.sym} 1520 280 0 0 {name=l35 lab=vcm}
+C {lab_pin.sym} 1520 280 0 0 {name=l35 lab=vreset}
 C {lab_pin.sym} 1520 250 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 250 0 0 {name=MUP l=0.45u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1640 220 0 0 {name=l37 lab=vcm}
-C {lab_pin.sym} 1600 250 0 0 {name=l38 lab=p2b}
-C {lab_pin.sym} 1640 280 0 0 {name=l39 lab=gp}
-C {lab_pin.sym} 1640 250 0 0 {name=l40 lab=vddd}
-T {small reset switch keeps charge injection low} 1520 210 0 0 0.2 0.2 {}
+T {NMOS alone: the gates reset to vreset, near 0.3 V, which gives the PMOS pair
+its overdrive at 1.14 V and -40 C. Small, to keep charge injection low.} 1520 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MTN l=0.45u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 0 {name=l41 lab=gn}
 C {lab_pin.sym} 1780 250 0 0 {name=l42 lab=p2}
-C {lab_pin.sym} 1820 280 0 0 {name=l43 lab=vcm}
+C {lab_pin.sym} 1820 280 0 0 {name=l43 lab=vreset}
 C {lab_pin.sym} 1820 250 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 250 0 0 {name=MUN l=0.45u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 220 0 0 {name=l45 lab=vcm}
-C {lab_pin.sym} 1900 250 0 0 {name=l46 lab=p2b}
-C {lab_pin.sym} 1940 280 0 0 {name=l47 lab=gn}
-C {lab_pin.sym} 1940 250 0 0 {name=l48 lab=vddd}
 T {The bus gates hold the signal plates and the shorted reference pair floats, so the latch kick settles alike on both sides.} 0 160 0 0 0.2 0.2 {}
 T {StrongARM latch, PMOS input for its lower Vt mismatch} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 350 0 0 {name=ML l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -1,5 +1,9 @@
-# Comparators resolve too late at ss_cold with the NOR output latch
+# Comparators resolve too late at ss_cold
 
-With the lighter comparator (shared input bus, NOR set-reset latch driven straight from the StrongARM outputs), dc_neg, dc_zero and dc_pos at ss_cold stopped on unknown DOUT bits after int_reset: 10 to 15 of the 84 sampled clocks read all four bits mid-rail. In dc_neg the code toggles between 3 and 4, and every unknown clock is one where comparator 3, the one next to X2, had to decide. The controller counts the thermometer bits, so one unresolved comparator output at the falling CLK edge makes the whole code unknown. The 45-device comparator with inverter buffers and a NAND latch ran the same dc_zero record at ss_cold with no unknown bit.
+With the lighter comparator (shared input bus, NOR set-reset latch driven straight from the StrongARM outputs), dc_neg, dc_zero and dc_pos at ss_cold stopped on unknown DOUT bits after int_reset: 10 to 15 of the 84 sampled clocks read all four bits mid-rail. In dc_neg the code toggled between 3 and 4, and every unknown clock was one where comparator 3, the one next to X2, had to decide.
 
-The cause is not mended yet. The likely one is the NOR latch's minimum-size (0.15u/0.13u) input NMOS, which were chosen to keep the latch from loading the StrongARM outputs unequally, and which at ss_cold leave the latch slow to flip when the StrongARM regenerates from a small input. The dc rows at ss_cold stay open. Seen in CI's `signoff run signoff/modulator.toml` (dc_neg, dc_zero and dc_pos at ss_cold).
+The cause was the reset level of the latch pair's gates, not the NOR latch. The gates were reset to vcm (0.60 V), so at 1.14 V and -40 C the PMOS pair had at most 0.54 V of source-gate voltage less the tail switch's drop, against the 0.51 V that the OTA's own PMOS pair needs for its current there. The pair barely conducted, and regeneration started from almost nothing.
+
+The gates now reset to vcmi (about 0.3 V, from the bias cell's divider), which gives the pair about 0.3 V more overdrive at every corner. At that level an NMOS switch alone passes the reset, so the PMOS half of each reset gate was removed (two devices fewer a comparator). The quantizer passes vcmi to the comparators' vreset pin.
+
+Seen with `signoff sim signoff/modulator.toml dc_neg --corner ss_cold`: the record that had read unknown bits now runs through, at -0.091 % FS. The comparator offset sigma (5.1 mV over 10 samples at tt) was measured with the old reset level and is not measured again yet.
