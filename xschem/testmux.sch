@@ -285,11 +285,15 @@ C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RS w=4u l=15u model=rppd body=vss spice
 C {lab_pin.sym} 400 770 0 0 {name=l165 lab=atest}
 C {lab_pin.sym} 400 830 0 0 {name=l166 lab=bus}
 T {1 kohm, limits pad current into the clamps} 420 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 600 800 0 0 {name=DN model=dantenna w=1.5u l=1.5u spiceprefix=X}
+C {sg13g2_pr/diodevss_2kv.sym} 600 800 0 0 {name=DN model=diodevss_2kv spiceprefix=X m=1}
+C {lab_pin.sym} 570 800 0 0 {name=l173 lab=vdda}
 C {lab_pin.sym} 600 770 0 0 {name=l167 lab=bus}
 C {lab_pin.sym} 600 830 0 0 {name=l168 lab=vss}
-T {clamp to vss} 620 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 800 800 0 0 {name=DP model=dpantenna w=1.5u l=1.5u spiceprefix=X}
+T {The kit's ESD diodes, not the antenna diodes: the antenna models hold for
+reverse bias only, and their 0.7 us transit time stalled the transient on a bus
+that sits at vss.} 620 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} 800 800 0 0 {name=DP model=diodevdd_2kv spiceprefix=X m=1}
+C {lab_pin.sym} 770 800 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 800 770 0 0 {name=l169 lab=vdda}
 C {lab_pin.sym} 800 830 0 0 {name=l170 lab=bus}
 T {clamp to vdda} 820 760 0 0 0.2 0.2 {}

@@ -1,5 +1,7 @@
 # Whole-circuit record stopped on the test mux clamp at tt
 
-The dc_zero record at tt stopped at 2.90 us, 1.2 clocks before its end, with "Timestep too small" on the perimeter diode of the test mux's dantenna clamp (xmux.xdn.d2), under trapezoidal integration at reltol 1e-3. The other eight dc records and the power record ran through. The clamp sits on the mux bus, which channel 0 holds at VSS in mission mode, so it switches nothing and the failure is numerical. The cause is not mended yet; the row stays open. Seen in CI's `signoff run signoff/modulator.toml` (dc_zero at tt).
+The dc_zero record at tt stopped at 2.90 us, 1.2 clocks before its end, with "Timestep too small" on the perimeter diode of the test mux's dantenna clamp (xmux.xdn.d2), under trapezoidal integration at reltol 1e-3. The clamp sits on the mux bus, which channel 0 holds at VSS in mission mode, so it switches nothing and the failure was numerical.
 
-Tried outside CI: with `gmin=1e-10 itl4=40` added to the whole-circuit options, the same dc_zero record at tt ran through (-0.013 % FS), and dc_neg and dc_pos at tt and ff_hot, dc_zero at ff_hot and power at tt gave the same figures as before (`signoff sim` runs of each). The tone record at tt read 64.21 dB under these settings against 65.50 dB with the committed ones, at 7.14 s of CPU a clock, so the solver settings alone move the 512-clock SNDR estimate by about 1.3 dB. These settings are not in the committed deck yet, because CI has not run them whole.
+The cause was the clamp device. The kit's antenna diodes are modelled for reverse bias only, and their perimeter diode carries a 0.7 us transit time behind about 280 kohm of series resistance, a stiff internal node that the bus's small kicks from the off switches drove around zero bias. The antenna diodes are not ESD devices in any case. The secondary clamps are now the kit's ESD diodes (diodevss_2kv to VSS, diodevdd_2kv to VDDA), whose models have no transit time and 200 to 290 ohm of series resistance. They add about 60 fF to the bus, behind the series rppd and in front of the tester's 1 pF on ATEST.
+
+Tried before the fix, outside CI: `gmin=1e-10 itl4=40` in the whole-circuit options let the same record run through, but only moved the tolerance, so it was not taken. Seen after the fix with `signoff sim signoff/modulator.toml dc_zero --corner tt`: the record runs to its end, at -0.013 % FS.
