@@ -127,3 +127,57 @@ below, which hold for the plan as it stood.
        phases, held to the same 10-clock limit, with its overshoot within a
        phase printed.
      - cm_settle_int2 row of the project's own configuration, every corner.
+
+3 Review of the first cut
+=========================
+
+The first whole circuit was read as netlists and operating points, one
+short record at tt was run with the integrator outputs saved, and one clean
+clone was run through CI whole. The cases below hold for that cut. The
+figures in the last column come from ``signoff sim`` runs of single benches
+on the schematic, named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dc rows at ss_cold: the comparators' PMOS pair is reset to vcm
+       (0.60 V) and barely conducts at 1.14 V and -40 C, so 10 to 15 of 84
+       clocks end unresolved.
+     - serious
+     - The pair's gates reset to vcmi (about 0.3 V) through an NMOS switch.
+     - dc rows at ss_cold. The resolve-time bench at 0.1 mV and 1 mV and
+       the offset after the change are not built yet.
+   * - R2
+     - -6 dBFS tone at ff_hot: the OTA's gain falls to about 47 dB at the
+       outer swing of X2, so the integrators work below the stated gain.
+     - moderate
+     - None yet.
+     - Not built yet: a bench for the gain at the integrators' extreme
+       outputs, and the model's gain curve.
+   * - R3
+     - ota_ac holds the output common mode with a behavioural loop on the
+       cmfb line.
+     - moderate
+     - None yet.
+     - Not built yet: the OTA rows through the real CMFB.
+   * - R4
+     - The clean-clone CI run took 120 min 55 s and 394 CPU-minutes.
+     - serious
+     - Partly found: any XSPICE event instance doubles the whole circuit's
+       time points, and signoff starts the dc runs before the tone record.
+       Not mended yet.
+     - CPU figures printed by the tone bench and CI's recorded time.
+   * - R5
+     - dc_zero at tt stops on a time step too small in the test mux's
+       antenna-diode clamp.
+     - moderate
+     - The kit's ESD diodes replace the antenna diodes as the secondary
+       clamps.
+     - dc_zero at every corner.
