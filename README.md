@@ -52,15 +52,15 @@ on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit daae13d (`signoff run signoff/modulator.toml`, whole, 86 minutes on 8 cores), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
+The figures below come from one run of `.ci/run` on a clean clone of commit 36d2315 (`signoff run signoff/modulator.toml`, whole, 70 minutes on 8 cores and 217 CPU-minutes of user time), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 1 MHz band | >= 60 dB | 65.50 | | | tone |
-| Mean-code error at -0.5 FS | +-0.5 % FS | -0.026 | no figure (1) | -0.026 | dc_neg |
-| Mean-code error at 0 FS | +-0.5 % FS | no figure (2) | no figure (1) | 0.000 | dc_zero |
-| Mean-code error at +0.5 FS | +-0.5 % FS | 0.013 | no figure (1) | 0.039 | dc_pos |
-| Power, converting the tone | <= 4 mW | 1.88 | | | power |
+| SNDR, -6 dBFS tone, 1 MHz band | >= 60 dB | 62.53 | | | tone |
+| Mean-code error at -0.5 FS | +-0.5 % FS | -0.039 | -0.091 | -0.039 | dc_neg |
+| Mean-code error at 0 FS | +-0.5 % FS | -0.013 | 0.000 | 0.000 | dc_zero |
+| Mean-code error at +0.5 FS | +-0.5 % FS | 0.026 | 0.091 | 0.052 | dc_pos |
+| Power, converting the tone | <= 4 mW | 1.90 | | | power |
 | OTA DC gain into 1 pF | >= 55 dB | 65.6 | 68.0 | 62.4 | ota_ac |
 | OTA unity-gain frequency | >= 150 MHz | 255 | 230 | 300 | ota_ac |
 | OTA phase margin | >= 55 deg | 78.4 | 79.0 | 76.7 | ota_ac |
@@ -71,15 +71,15 @@ The figures below come from one run of `.ci/run` on a clean clone of commit daae
 | Full-scale error after trim, 10 samples | +-0.5 % FS | -0.087 to -0.071 | | | trim |
 | Full-scale error before trim, 10 samples | reported | -0.087 to -0.071 | | | trim |
 | Trim codes left spare, 10 samples | >= 2 (stretch) | 7 | | | trim |
-| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.352, 0.361 (2 samples) | | | dnl, outside CI |
+| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.352, 0.361 (2 samples, earlier comparator) | | | dnl, outside CI |
 
-(1) At ss_cold 10 to 15 of the 84 sampled clocks read unknown DOUT bits, because the comparator next to X2 does not resolve by the falling CLK edge. (2) The record stopped 1.2 clocks before its end on a time step too small in the test mux clamp. Both are open in signoff/pending, with the model rows, the DNL row and the controller's bench and flow. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
+The tone figure was 65.50 dB in the earlier CI run of commit daae13d, before the comparators' reset level moved from vcm to vcmi. The ideal loop scored by the same estimator, bin, phase and injected noise has a standard deviation of 1.84 dB over noise seeds, and the cause of the 3 dB step is not isolated yet. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The model rows, the DNL row in CI and the controller's bench and flow are open in signoff/pending. The DNL figures were recorded outside CI before the comparators' reset level moved from vcm to vcmi, and are not measured again yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
 
-The power splits into 1.44 mW from VDDA, 0.22 mW from VDDD, 0.14 mW from VREFP, 0.06 mW sunk by VREFN, 0.004 mW from VCM and 0.020 mW for the controller's gate netlist, simulated as transistors over 32 clocks of the recorded comparator codes.
+The power splits into 1.44 mW from VDDA, 0.23 mW from VDDD, 0.14 mW from VREFP, 0.06 mW sunk by VREFN, 0.007 mW from VCM and 0.023 mW for the controller's gate netlist, simulated as transistors over 32 clocks of the recorded comparator codes.
 
 ### 3.1 Simulation cost
 
-The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 7.70 s of CPU a clock at 448 time points a clock (rejected time points included), against a target of 150 time points and about 5 s a clock, so the 542-clock tone record took about 70 minutes of one core. The whole circuit holds 857 MOS (465 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. The settings tried and what each cost are in doc/notes/whole_cpu.md. CI runs the whole sign-off in about 85 minutes on 8 cores, and the tone record is its longest run.
+The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 6.47 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 150 time points and 4 s a clock. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. Any XSPICE event instance in the deck, which the controller's d_cosim and bridges are, doubles the time points: without one, the same record takes 147 accepted points a clock instead of 328. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. Both findings, and the settings tried, are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
 
 The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `benches/plot_tone.py` from the record of that run).
 
