@@ -45,6 +45,7 @@ XCSN seln vss cparasitic C=5f
 
 * ----------------------------------------------------------------------------
 * Comparators, thresholds tap(2j+1) - tap(29-2j)
+* ----------------------------------------------------------------------------
 * The latch pairs' gates reset to vcmi (about 0.3 V), not to vcm, so the PMOS
 * pairs keep their overdrive at 1.14 V and -40 C.
 XCMP0  qinp qinn tap1  tap29 vcmi latch p1 p1b p2 p2b t0  tb0  vddd vss comparator
