@@ -133,9 +133,7 @@ below, which hold for the plan as it stood.
 
 The first whole circuit was read as netlists and operating points, one
 short record at tt was run with the integrator outputs saved, and one clean
-clone was run through CI whole. The cases below hold for that cut. The
-figures in the last column come from ``signoff sim`` runs of single benches
-on the schematic, named there.
+clone was run through CI whole. The cases below hold for that cut.
 
 .. list-table::
    :header-rows: 1

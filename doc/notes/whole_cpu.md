@@ -19,11 +19,11 @@ The whole-circuit deck now runs trapezoidal at reltol 1e-3 with KLU. Looser tole
 
 ## Event instances double the time points
 
-The table below gives 28-clock records of the whole-circuit deck at tt, run by hand outside signoff with edited copies of the deck (one to seven runs sharing the machine). Accepted points are counted over clocks 16 to 27, in the steady loop. Diagnostic variants that tie the controller's outputs to the supplies through 100 ohm are not circuits of the product, only probes of the simulator.
+The table below gives 28-clock records of the whole-circuit deck of commit 346b06b at tt, run by hand outside signoff with edited copies of the deck (one to seven runs sharing the machine). Accepted points are counted over clocks 16 to 27, in the steady loop. Diagnostic variants that tie the controller's outputs to the supplies through 100 ohm are not circuits of the product, only probes of the simulator.
 
 | Variant | CPU per clock | Accepted points per clock |
 |---|---|---|
-| as committed | 5.94 s | 321 |
+| as committed | 5.96 s | 321 |
 | bench clock edge 300 ps instead of 100 ps | 6.22 s | 321 |
 | every adc_bridge delay 100 ps, d_cosim delay 50 ps | 6.27 s | 322 |
 | only the thermometer bridge's delay 100 ps | 6.05 s | 321 |
