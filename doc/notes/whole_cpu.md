@@ -26,15 +26,32 @@ The table below gives 28-clock records of the whole-circuit deck of commit 346b0
 | as committed | 5.96 s | 321 |
 | bench clock edge 300 ps instead of 100 ps | 6.22 s | 321 |
 | every adc_bridge delay 100 ps, d_cosim delay 50 ps | 6.27 s | 322 |
-| only the thermometer bridge's delay 100 ps | 6.05 s | 321 |
-| only the pin bridge's delay 100 ps | 6.08 s | 322 |
 | minbreak 5 ps or 50 ps | 6.22 to 6.27 s | about 321 |
-| d_cosim kept, static control lines tied (diagnostic) | 6.47 s | 322 |
-| d_cosim removed, adc_bridges kept, outputs tied (diagnostic) | 6.14 s | 328 |
 | d_cosim and every bridge removed, outputs tied (diagnostic) | 2.97 s | 147 |
 | as the last, plus one adc_bridge on the static vddd node (diagnostic) | 5.92 s | 328 |
 
-With no XSPICE event instance in the circuit, the record takes 147 accepted points a clock. One adc_bridge on a node that never moves brings it back to 328, so the cost comes from the mere presence of an event-driven instance in ngspice 45, not from the controller's events, the bridge delays or the edges. In the 1.5 ns after each CLK edge the steps are 2 to 3 times shorter with an event instance than without (about 10 ps against 25 to 35 ps). The simulator setting that causes it was not found: minbreak, the bridge delays and the bench's clock edge leave it unchanged. The controller must run in the whole circuit, so this factor of two stands until it is found. Half of the remaining points fall in the same windows, where the clock generator's phases switch the integrators' and comparators' switches one after the other.
+The cause is printed in every log of these records: "Reducing trtol to 1 for xspice 'A' devices". Once any XSPICE instance is present, ngspice 45 sets the truncation tolerance trtol to 1 in place of 7, and an explicit `trtol` option does not undo it. The same 28-clock record run on the working tree after commit 145c9c1 (one to three runs sharing the machine) shows it directly:
+
+| Variant | Analysis time | Accepted points per clock |
+|---|---|---|
+| controller tied, no event instance (diagnostic) | 141 s | 153 |
+| the same with trtol 1 (diagnostic) | 262 s | 332 |
+| one purely digital d_inverter pair and no bridge (diagnostic) | 252 s | 332 |
+| one adc_bridge on vddd (diagnostic) | 256 s | 332 |
+| one adc_bridge on vddd, trtol 7 given (diagnostic) | 269 s | 332 |
+
+The option `xtrtol` sets the tolerance used when XSPICE instances are present, and `xtrtol=7` restores the default. The controller's bridges and the Icarus model carry no integration state, so the tolerance only governs the analog devices.
+
+Restoring trtol 7 was tried in four ways, on full-length records run by `signoff sim` on the working tree (the first on a short copy), and each stopped on "Timestep too small" with the step at 1e-21 s, mostly at the test mux's ESD diodes:
+
+| Attempt | Record | Stop |
+|---|---|---|
+| trapezoidal, xtrtol 7 | 28-clock copy of the tone deck at tt | 0.36 us, ESD diode on the mux bus |
+| trapezoidal, xtrtol 7, xmu 0.4 | tone at tt, dc_pos at ff_hot | 0.83 us and 2.74 us, ESD diodes on the bus |
+| trapezoidal, xtrtol 7, clamps moved to ATEST | tone at tt, dc_pos at ff_hot, dc_zero at ss_cold | 5 ns, 1.42 us (ESD diode on ATEST), 1.52 us (no device named) |
+| gear, xtrtol 7, clamps moved to ATEST | tone at tt | 0.86 us, ESD diode on ATEST |
+
+Gear with the clamps on ATEST did finish three shorter records: dc_pos at ff_hot (94 clocks, 0.039 % FS against 0.052 % FS in CI), dc_neg at ss_cold (-0.065 % FS against -0.091 % FS) and dc_zero at ff_hot (0.000 % FS). On the same 28-clock record at tt, run side by side, gear at trtol 7 took 196 s and 233 accepted points a clock against 271 s and 343 for trapezoidal at trtol 1. The diodes' series resistance (200 ohm over an area factor of 35) behind 33 fF of junction makes a 0.2 ps node on a node that otherwise does not move. A likely reason, not confirmed in the simulator's source, is that the diode's current test includes the junction's capacitive current, whose prediction error grows as C/h while the step h shrinks, so that once a step is rejected there the test is not met again. The mux must keep its secondary clamps, so the clamps went back to the bus and the whole-circuit deck stays trapezoidal at trtol 1. The factor of two stands until a clamp that the simulator can carry at trtol 7 is found; the attempts are recorded above.
 
 ## Order of the runs
 
