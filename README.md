@@ -79,7 +79,7 @@ The power splits into 1.44 mW from VDDA, 0.23 mW from VDDD, 0.14 mW from VREFP, 
 
 ### 3.1 Simulation cost
 
-The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 6.47 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 150 time points and 4 s a clock. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. Any XSPICE event instance in the deck, which the controller's d_cosim and bridges are, doubles the time points: without one, the same record takes 147 accepted points a clock instead of 328. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. Both findings, and the settings tried, are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
+The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 6.47 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 150 time points and 4 s a clock. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. ngspice sets the truncation tolerance trtol to 1 in place of 7 once any XSPICE instance is in the deck, which the controller's d_cosim and bridges are, and that doubles the time points (332 against 153 accepted a clock at tt in 28-clock records). The option xtrtol restores it, but at trtol 7 every full-length record tried stopped on a timestep collapse at the test mux's secondary ESD diodes, under trapezoidal and gear integration, so the records stay at trtol 1. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. The findings and the attempts are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
 
 The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `benches/plot_tone.py` from the record of that run).
 
