@@ -133,7 +133,9 @@ below, which hold for the plan as it stood.
 
 The first whole circuit was read as netlists and operating points, one
 short record at tt was run with the integrator outputs saved, and one clean
-clone was run through CI whole. The cases below hold for that cut.
+clone was run through CI whole. The cases R1 to R5 hold for that cut. R6 to
+R8 were found later by the comparator bench and by the crossing runs of the
+block benches (doc/notes/comparator_bench.md, doc/notes/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +152,8 @@ clone was run through CI whole. The cases below hold for that cut.
        clocks end unresolved.
      - serious
      - The pair's gates reset to vcmi (about 0.3 V) through an NMOS switch.
-     - dc rows at ss_cold. The resolve-time bench at 0.1 mV and 1 mV and
-       the offset after the change are not built yet.
+     - dc rows at ss_cold, and the comparator bench's resolve row (3.53 ns
+       at ss_cold for 0.1 mV, against 7.1 ns).
    * - R2
      - -6 dBFS tone at ff_hot: the OTA's gain falls to about 47 dB at the
        outer swing of X2, so the integrators work below the stated gain.
@@ -168,9 +170,10 @@ clone was run through CI whole. The cases below hold for that cut.
    * - R4
      - The clean-clone CI run took 120 min 55 s and 394 CPU-minutes.
      - serious
-     - Partly found: any XSPICE event instance doubles the whole circuit's
-       time points, and signoff starts the dc runs before the tone record.
-       Not mended yet.
+     - Found: ngspice sets trtol to 1 once any XSPICE instance is present,
+       which doubles the whole circuit's time points, and signoff starts
+       the dc runs before the tone record. Not mended: four attempts at
+       trtol 7 stopped on a timestep collapse at the test mux's ESD diodes.
      - CPU figures printed by the tone bench and CI's recorded time.
    * - R5
      - dc_zero at tt stops on a time step too small in the test mux's
@@ -179,3 +182,26 @@ clone was run through CI whole. The cases below hold for that cut.
      - The kit's ESD diodes replace the antenna diodes as the secondary
        clamps.
      - dc_zero at every corner.
+   * - R6
+     - Comparator bench at tt: since the reset to vcmi the offset sigma is
+       8.7 and 10.6 mV in two draws of 10 comparators (about 6 mV with the
+       reset at vcm), and the thresholds are pulled 8 to 10 % toward
+       mid-scale, so comparators 0 and 14 move 38 mV inward.
+     - serious
+     - None yet. The fix of R1 must keep the overdrive at ss_cold without
+       the compression.
+     - The comparator bench's offset row (stretch) and shift figures.
+   * - R7
+     - ota_ac at 1.14 V and 85 C: the gain falls to 46.3 dB at ff and
+       50.5 dB at tt, because the PMOS cascodes leave saturation as the
+       constant-gm bias current rises hot.
+     - serious
+     - None yet.
+     - The row ota_gain_hot_low of the project's configuration.
+   * - R8
+     - cm_step at slow MOS, 1.32 V and -40 C: both integrators settle 16 mV
+       below VCM, and the quantizer load's charge step reads 8.05 mV
+       against 5 mV.
+     - moderate
+     - None yet.
+     - The row cm_ringing_int2_cold_high of the project's configuration.
