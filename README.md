@@ -52,7 +52,7 @@ on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 36d2315 (`signoff run signoff/modulator.toml`, whole, 70 minutes on 8 cores and 217 CPU-minutes of user time), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
+The figures below come from one run of `.ci/run` on a clean clone of commit f14958e (`signoff run signoff/modulator.toml`, whole, 100 minutes on 8 cores and 304 CPU-minutes of user time, SIGNOFF OPEN), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,6 +72,10 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 36d2
 | Full-scale error before trim, 10 samples | reported | -0.087 to -0.071 | | | trim |
 | Trim codes left spare, 10 samples | >= 2 (stretch) | 7 | | | trim |
 | Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.352, 0.361 (2 samples, earlier comparator) | | | dnl, outside CI |
+| Comparator resolve time, 0.1 mV, worse sign | <= 7.1 ns (own row) | 2.669 | 3.534 | 2.056 | comparator |
+| Comparator offset sigma, 2 draws of 10 | <= 4 mV (stretch) | 8.74, 10.59 | | | comparator_offset |
+| OTA DC gain at 1.14 V and 85 C | >= 55 dB (own row) | 50.5 | 55.2 | 46.3 | ota_ac, missed |
+| Integrator 2 common-mode overshoot at 1.32 V and -40 C | <= 5 mV (own row) | | 8.05 | | cm_step, missed |
 
 The tone figure was 65.50 dB in the earlier CI run of commit daae13d, before the comparators' reset level moved from vcm to vcmi. The ideal loop scored by the same estimator, bin, phase and injected noise has a standard deviation of 1.84 dB over noise seeds, and the cause of the 3 dB step is not isolated yet. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The model rows, the DNL row in CI and the controller's bench and flow are open in signoff/pending. The DNL figures were recorded outside CI before the comparators' reset level moved from vcm to vcmi, and are not measured again yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
 
@@ -79,7 +83,7 @@ The power splits into 1.44 mW from VDDA, 0.23 mW from VDDD, 0.14 mW from VREFP, 
 
 ### 3.1 Simulation cost
 
-The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 6.47 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 150 time points and 4 s a clock. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. ngspice sets the truncation tolerance trtol to 1 in place of 7 once any XSPICE instance is in the deck, which the controller's d_cosim and bridges are, and that doubles the time points (332 against 153 accepted a clock at tt in 28-clock records). The option xtrtol restores it, but at trtol 7 every full-length record tried stopped on a timestep collapse at the test mux's secondary ESD diodes, under trapezoidal and gear integration, so the records stay at trtol 1. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. The findings and the attempts are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
+The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 9.06 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 4 s a clock; the same record took 6.47 s a clock in the clean-clone run of commit 36d2315, so the machine's speed moved it by 40 %. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. ngspice sets the truncation tolerance trtol to 1 in place of 7 once any XSPICE instance is in the deck, which the controller's d_cosim and bridges are, and that doubles the time points (332 against 153 accepted a clock at tt in 28-clock records). The option xtrtol restores it, but at trtol 7 every full-length record tried stopped on a timestep collapse at the test mux's secondary ESD diodes, under trapezoidal and gear integration, so the records stay at trtol 1. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. The findings and the attempts are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
 
 The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `benches/plot_tone.py` from the record of that run).
 
