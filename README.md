@@ -75,7 +75,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit f149
 | Comparator resolve time, 0.1 mV, worse sign | <= 7.1 ns (own row) | 2.669 | 3.534 | 2.056 | comparator |
 | Comparator offset sigma, 2 draws of 10 | <= 4 mV (stretch) | 8.74, 10.59 | | | comparator_offset |
 | OTA DC gain at 1.14 V and 85 C | >= 55 dB (own row) | 50.5 | 55.2 | 46.3 | ota_ac, missed |
-| Integrator 2 common-mode overshoot at 1.32 V and -40 C | <= 5 mV (own row) | | 8.05 | | cm_step, missed |
+| Integrator 2 common-mode overshoot at 1.32 V and -40 C | <= 5 mV (own row) | 2.80 | 8.05 | 0.96 | cm_step, missed at ss_cold |
 
 The tone figure was 65.50 dB in the earlier CI run of commit daae13d, before the comparators' reset level moved from vcm to vcmi. The ideal loop scored by the same estimator, bin, phase and injected noise has a standard deviation of 1.84 dB over noise seeds, and the cause of the 3 dB step is not isolated yet. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The model rows, the DNL row in CI and the controller's bench and flow are open in signoff/pending. The DNL figures were recorded outside CI before the comparators' reset level moved from vcm to vcmi, and are not measured again yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
 
