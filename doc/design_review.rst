@@ -45,8 +45,8 @@ yet.
        only 4 to 9 %, costing about 3 dB.
      - serious
      - Ru = 100 ohm, p2 network time constant at most 1.7 ns at ss_cold.
-     - tone row at tt and dc rows at every corner. The DAC settling figure
-       for the model is not built yet.
+     - tone row at tt, dc rows at every corner, and the settling bench's
+       dac_tau row, which reads 1.91 ns at ss_cold (R9).
    * - 4
      - dc_pos at ss_cold: full scale undefined, and a small trim switch in
        series shrinks FS by 2.2 %.
@@ -135,7 +135,8 @@ The first whole circuit was read as netlists and operating points, one
 short record at tt was run with the integrator outputs saved, and one clean
 clone was run through CI whole. The cases R1 to R5 hold for that cut. R6 to
 R8 were found later by the comparator bench and by the crossing runs of the
-block benches (doc/notes/comparator_bench.md, doc/notes/crossings.md).
+block benches (doc/notes/comparator_bench.md, doc/notes/crossings.md), and
+R9 by the settling bench (doc/notes/settling.md).
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +159,19 @@ block benches (doc/notes/comparator_bench.md, doc/notes/crossings.md).
      - -6 dBFS tone at ff_hot: the OTA's gain falls to about 47 dB at the
        outer swing of X2, so the integrators work below the stated gain.
      - moderate
-     - None yet.
-     - Not built yet: a bench for the gain at the integrators' extreme
-       outputs, and the model's gain curve.
+     - The OTA's PMOS cascodes are 192/0.8 um and the vcp diode 3/1 um, so
+       the gain at +-0.40 V is 56.2 to 57.9 dB at the three corners (OTA
+       gain over the integrators' output swing, section 2).
+     - The row ota_gain_swing of the project's configuration (ota_swing
+       bench, every corner). Not built yet: the model's gain curve.
    * - R3
      - ota_ac holds the output common mode with a behavioural loop on the
        cmfb line.
      - moderate
-     - None yet.
-     - Not built yet: the OTA rows through the real CMFB.
+     - The CMFB cell itself, clocked by real phases, sets the bench's
+       output common mode.
+     - ota_ac at every corner (OTA rows through the switched-capacitor
+       CMFB).
    * - R4
      - The clean-clone CI run took 120 min 55 s and 394 CPU-minutes.
      - serious
@@ -196,12 +201,26 @@ block benches (doc/notes/comparator_bench.md, doc/notes/crossings.md).
        50.5 dB at tt, because the PMOS cascodes leave saturation as the
        constant-gm bias current rises hot.
      - serious
-     - None yet.
+     - The change of R2 keeps the cascodes saturated: 60.6, 61.7 and
+       58.2 dB at tt, ss_cold and ff_hot.
      - The row ota_gain_hot_low of the project's configuration.
    * - R8
      - cm_step at slow MOS, 1.32 V and -40 C: both integrators settle 16 mV
        below VCM, and the quantizer load's charge step reads 8.05 mV
        against 5 mV.
      - moderate
-     - None yet.
+     - The bias cell's start-up device M11 stayed on there. Its pull-down
+       M10 is now 4/0.5 um, and the step reads 0.95, 2.24 and 1.89 mV at
+       tt, ss_cold and ff_hot (Integrator 2 common-mode ringing at -40 C
+       and 1.32 V).
      - The row cm_ringing_int2_cold_high of the project's configuration.
+   * - R9
+     - settling bench at ss_cold: the p2 network of the DAC path and the
+       first integrator settles with one coupled pole of 1.91 ns against
+       the plan's 1.7 ns, so a half period holds 7.8 time constants. The
+       OTA loop with its switches is the larger part (1.64 ns with the DAC
+       lines held).
+     - moderate
+     - None yet.
+     - The rows dac_tau and ota_closed_loop_tau of the project's
+       configuration, every corner.

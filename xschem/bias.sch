@@ -60,24 +60,24 @@ C {lab_pin.sym} 780 60 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 820 90 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 820 60 0 0 {name=l30 lab=vss}
 T {NMOS unit} 740 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 60 0 0 {name=M8 w=1.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 60 0 0 {name=M8 w=3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l31 lab=vdda}
 C {lab_pin.sym} 1080 60 0 0 {name=l32 lab=vcp}
 C {lab_pin.sym} 1120 90 0 0 {name=l33 lab=vcp}
 C {lab_pin.sym} 1120 60 0 0 {name=l34 lab=vdda}
-T {quarter unit, twice the overdrive} 1040 110 0 0 0.2 0.2 {}
+T {3/8 unit, leaves the PMOS sources just saturated} 1040 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=M9 w=0.15u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l35 lab=vdda}
 C {lab_pin.sym} 1380 60 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1420 90 0 0 {name=l37 lab=start}
 C {lab_pin.sym} 1420 60 0 0 {name=l38 lab=vdda}
-T {weak pull-up, under 1 uA} 1340 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=M10 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up, 0.9 to 1.4 uA} 1340 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 320 0 0 {name=M10 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l39 lab=start}
 C {lab_pin.sym} 180 320 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 220 350 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l42 lab=vss}
-T {releases start-up once vbn is up} 140 370 0 0 0.2 0.2 {}
+T {releases start-up, wide to hold start low cold} 140 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=M11 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 290 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 480 320 0 0 {name=l44 lab=start}

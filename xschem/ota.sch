@@ -73,13 +73,13 @@ C {lab_pin.sym} 1080 60 0 0 {name=l34 lab=boostp}
 C {lab_pin.sym} 1120 90 0 0 {name=l35 lab=foldp}
 C {lab_pin.sym} 1120 60 0 0 {name=l36 lab=vss}
 T {matches M8} 1040 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=M10 w=96u l=0.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=M10 w=192u l=0.8u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l37 lab=srcn}
 C {lab_pin.sym} 1380 60 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 1420 90 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1420 60 0 0 {name=l40 lab=vdda}
-T {cascode for output resistance, 140 uA} 1340 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=M11 w=96u l=0.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, wide for a low saturation voltage, 140 uA} 1340 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=M11 w=192u l=0.8u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l41 lab=srcp}
 C {lab_pin.sym} 180 320 0 0 {name=l42 lab=vcp}
 C {lab_pin.sym} 220 350 0 0 {name=l43 lab=outp}
