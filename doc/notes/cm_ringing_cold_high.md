@@ -62,14 +62,15 @@ The common-mode rows are given below for the committed cells, the swing change a
 
 Every row holds with the wider M10. At fast MOS the leak is absent, and the rise from 0.96 to 1.89 mV at 1.32 V and -40 C comes from the swing change (section 3).
 
-Widening M10 ends the kick of the start-up circuit earlier during power-up. The constant-gm loop has a loop gain of about four at low current (M4 is four units), so any injected current grows to the operating point. The start-up bench confirms this, as given below from `signoff sim CONFIG startup --corner C -j 1` (row startup, at most 10 us).
+Widening M10 ends the kick of the start-up circuit earlier during power-up. The constant-gm loop has a loop gain of about four at low current (M4 is four units), so any injected current grows to the operating point. The start-up bench confirms this, as given below from `signoff sim signoff/modulator.toml startup --corner C -j 1` (row startup, at most 10 us, schematic). CPU is the user time of the call.
 
-| Corner | startup, swing change (us) | startup, with M10 4/0.5 um (us) |
-|---|---|---|
-| tt | | |
-| ss_cold | | |
-| ff_hot | | |
-| ss_cold at 1.32 V, -40 C | not run | |
+| Corner | startup, earlier cells (us) | startup, with M10 4/0.5 um (us) | CPU (s) |
+|---|---|---|---|
+| tt | 0.148 | 0.148 | 869 |
+| ss_cold | 0.242 | 0.211 | 902 |
+| ff_hot | 0.116 | 0.116 | 834 |
+
+The earlier figures are those of the clean-clone CI run of commit f14958e, before the swing change. The figures with M10 at 4/0.5 um include the swing change. The start-up bench at 1.32 V and -40 C was not run.
 
 ## 3 Remaining offset
 
