@@ -15,9 +15,9 @@ export PDK PDK_ROOT
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists control gates tone test signoff dnl clean
+.PHONY: all netlists control gates layout tone test signoff dnl clean
 
-all: netlists control gates
+all: netlists control gates layout
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -32,6 +32,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) $(notdir $<) > $(abspath $(@D))/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(@D)/$*.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+# drawn analog cells, written by Magic into build/layout
+layout:
+	sh layout/run.sh
 
 # ----------------------------------------------------------------------------
 # Controller

@@ -8,8 +8,13 @@
 * ============================================================================
 * Sampling capacitors, top plate toward the OTA
 * ============================================================================
-XCSP      topp      botp      cap_cmim  w=25.75u l=25.75u m=1
-XCSN      topn      botn      cap_cmim  w=25.75u l=25.75u m=1
+* Cs1 and Ci1 are built from 0.5 pF units (18.2 um squares) as the layout
+* draws them, so that the ratio rests on matched units and the layout
+* compares instance by instance.
+XCSP1     topp      botp      cap_cmim  w=18.2u l=18.2u m=1
+XCSP2     topp      botp      cap_cmim  w=18.2u l=18.2u m=1
+XCSN1     topn      botn      cap_cmim  w=18.2u l=18.2u m=1
+XCSN2     topn      botn      cap_cmim  w=18.2u l=18.2u m=1
 
 * bottom plate to the input on p1d
 XM1       botp  p1d   inp   vss   sg13_lv_nmos  w=12u l=0.3u ng=3  m=1
@@ -36,8 +41,14 @@ XM12      topn  p2    sump  vss   sg13_lv_nmos  w=8u  l=0.13u ng=2 m=1
 * Integrating capacitors and reset
 * ============================================================================
 * the positive side's charge goes to the OTA's inn, whose Ci closes on outp
-XCIP      sumn      outp      cap_cmim  w=36.45u l=36.45u m=1
-XCIN      sump      outn      cap_cmim  w=36.45u l=36.45u m=1
+XCIP1     sumn      outp      cap_cmim  w=18.2u l=18.2u m=1
+XCIP2     sumn      outp      cap_cmim  w=18.2u l=18.2u m=1
+XCIP3     sumn      outp      cap_cmim  w=18.2u l=18.2u m=1
+XCIP4     sumn      outp      cap_cmim  w=18.2u l=18.2u m=1
+XCIN1     sump      outn      cap_cmim  w=18.2u l=18.2u m=1
+XCIN2     sump      outn      cap_cmim  w=18.2u l=18.2u m=1
+XCIN3     sump      outn      cap_cmim  w=18.2u l=18.2u m=1
+XCIN4     sump      outn      cap_cmim  w=18.2u l=18.2u m=1
 
 XM13      sumn  int_reset   outp  vss   sg13_lv_nmos  w=2u l=0.3u ng=1 m=1
 XM14      sumn  int_resetb  outp  vdda  sg13_lv_pmos  w=4u l=0.3u ng=1 m=1
@@ -49,11 +60,5 @@ XM16      sump  int_resetb  outn  vdda  sg13_lv_pmos  w=4u l=0.3u ng=1 m=1
 * ============================================================================
 X1        sump sumn outp outn cmfb vbp vcp vcn vbn vdda vss ota
 X2        outp outn cmfb vcm vbn p1 p1b p2 p2b vdda vss cmfb
-
-* wire estimates
-XCW1      sump  vss   cparasitic  C=5f
-XCW2      sumn  vss   cparasitic  C=5f
-XCW3      botp  vss   cparasitic  C=10f
-XCW4      botn  vss   cparasitic  C=10f
 
 .ends integrator1

@@ -121,11 +121,3 @@ C {lab_pin.sym} 480 580 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 520 610 0 0 {name=l67 lab=boostp}
 C {lab_pin.sym} 520 580 0 0 {name=l68 lab=vdda}
 T {matches M16} 440 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 840 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 810 0 0 {name=l69 lab=outp}
-C {lab_pin.sym} 800 870 0 0 {name=l70 lab=vss}
-T {output wiring estimate} 740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 840 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 810 0 0 {name=l71 lab=outn}
-C {lab_pin.sym} 1100 870 0 0 {name=l72 lab=vss}
-T {output wiring estimate} 1040 890 0 0 0.2 0.2 {}

@@ -285,18 +285,22 @@ C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RS w=4u l=15u model=rppd body=vss spice
 C {lab_pin.sym} 400 770 0 0 {name=l165 lab=atest}
 C {lab_pin.sym} 400 830 0 0 {name=l166 lab=bus}
 T {1 kohm, limits pad current into the clamps} 420 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevss_2kv.sym} 600 800 0 0 {name=DN model=diodevss_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 570 800 0 0 {name=l173 lab=vdda}
-C {lab_pin.sym} 600 770 0 0 {name=l167 lab=bus}
-C {lab_pin.sym} 600 830 0 0 {name=l168 lab=vss}
-T {The kit's ESD diodes, not the antenna diodes: the antenna models hold for
-reverse bias only, and their 0.7 us transit time stalled the transient on a bus
-that sits at vss.} 620 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevdd_2kv.sym} 800 800 0 0 {name=DP model=diodevdd_2kv spiceprefix=X m=1}
-C {lab_pin.sym} 770 800 0 0 {name=l174 lab=vss}
-C {lab_pin.sym} 800 770 0 0 {name=l169 lab=vdda}
-C {lab_pin.sym} 800 830 0 0 {name=l170 lab=bus}
-T {clamp to vdda} 820 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MC1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l167 lab=bus}
+C {lab_pin.sym} 580 800 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 620 830 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l175 lab=vss}
+T {Secondary clamps are MOS held off, their drain junctions being the diodes
+(n+ to p-well, p+ to n-well, as in the kit's secondary protection cell). The
+kit's ESD diode models put a 0.2 ps node behind their series resistance, on
+which the transient collapsed at the default truncation tolerance.} 640 680 0 0 0.2 0.2 {}
+T {grounded gate, L 0.5u for low leakage} 640 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MC2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l169 lab=vdda}
+C {lab_pin.sym} 780 800 0 0 {name=l174 lab=vdda}
+C {lab_pin.sym} 820 830 0 0 {name=l170 lab=bus}
+C {lab_pin.sym} 820 800 0 0 {name=l176 lab=vdda}
+T {gate at vdda, same junction as MC1} 840 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=CB model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l171 lab=bus}
 C {lab_pin.sym} 1000 830 0 0 {name=l172 lab=vss}
