@@ -177,15 +177,20 @@ R9 by the settling bench (doc/notes/settling.md).
      - serious
      - Found: ngspice sets trtol to 1 once any XSPICE instance is present,
        which doubles the whole circuit's time points, and signoff starts
-       the dc runs before the tone record. Not mended: four attempts at
-       trtol 7 stopped on a timestep collapse at the test mux's ESD diodes.
-     - CPU figures printed by the tone bench and CI's recorded time.
+       the dc runs before the tone record. The whole-circuit records now run
+       gear at trtol 7 (xtrtol) with rshunt, after the test mux's clamps
+       became MOS junctions: 303 against 452 time points a clock in the
+       tone record at tt (Whole-circuit records cost more than 10 s a
+       clock).
+     - CPU figures printed by the tone bench and CI's recorded time, in the
+       README.
    * - R5
      - dc_zero at tt stops on a time step too small in the test mux's
        antenna-diode clamp.
      - moderate
-     - The kit's ESD diodes replace the antenna diodes as the secondary
-       clamps.
+     - The kit's ESD diodes replaced the antenna diodes as the secondary
+       clamps, and MOS devices held off, whose drain junctions are the
+       diodes, replaced those for the records at trtol 7.
      - dc_zero at every corner.
    * - R6
      - Comparator bench at tt: since the reset to vcmi the offset sigma is

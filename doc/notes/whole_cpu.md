@@ -51,7 +51,24 @@ Restoring trtol 7 was tried in four ways, on full-length records run by `signoff
 | trapezoidal, xtrtol 7, clamps moved to ATEST | tone at tt, dc_pos at ff_hot, dc_zero at ss_cold | 5 ns, 1.42 us (ESD diode on ATEST), 1.52 us (no device named) |
 | gear, xtrtol 7, clamps moved to ATEST | tone at tt | 0.86 us, ESD diode on ATEST |
 
-Gear with the clamps on ATEST did finish three shorter records: dc_pos at ff_hot (94 clocks, 0.039 % FS against 0.052 % FS in CI), dc_neg at ss_cold (-0.065 % FS against -0.091 % FS) and dc_zero at ff_hot (0.000 % FS). On the same 28-clock record at tt, run side by side, gear at trtol 7 took 196 s and 233 accepted points a clock against 271 s and 343 for trapezoidal at trtol 1. The diodes' series resistance (200 ohm over an area factor of 35) behind 33 fF of junction makes a 0.2 ps node on a node that otherwise does not move. A likely reason, not confirmed in the simulator's source, is that the diode's current test includes the junction's capacitive current, whose prediction error grows as C/h while the step h shrinks, so that once a step is rejected there the test is not met again. The mux must keep its secondary clamps, so the clamps went back to the bus and the whole-circuit deck stays trapezoidal at trtol 1. The factor of two stands until a clamp that the simulator can carry at trtol 7 is found; the attempts are recorded above.
+Gear with the clamps on ATEST did finish three shorter records: dc_pos at ff_hot (94 clocks, 0.039 % FS against 0.052 % FS in CI), dc_neg at ss_cold (-0.065 % FS against -0.091 % FS) and dc_zero at ff_hot (0.000 % FS). On the same 28-clock record at tt, run side by side, gear at trtol 7 took 196 s and 233 accepted points a clock against 271 s and 343 for trapezoidal at trtol 1. The diodes' series resistance (200 ohm over an area factor of 35) behind 33 fF of junction makes a 0.2 ps node on a node that otherwise does not move. A likely reason, not confirmed in the simulator's source, is that the diode's current test includes the junction's capacitive current, whose prediction error grows as C/h while the step h shrinks, so that once a step is rejected there the test is not met again. The mux must keep its secondary clamps, so the clamps went back to the bus and the whole-circuit deck stays trapezoidal at trtol 1. The factor of two stood until a clamp that the simulator can carry at trtol 7 was found, in the section below.
+
+## Gear at trtol 7 with MOS clamps and rshunt
+
+The test mux's secondary clamps are now MOS devices held off, whose drain junctions are the diodes (Whole-circuit record stopped on the test mux clamp at tt, section on MOS clamps). The full tone record at tt was then run with five solver settings, each by `signoff sim signoff/modulator.toml tone --corner tt` on a worktree of commit 21561c6 with the MOS clamps, the schematics of that commit and the setting in the whole-circuit deck. Four to six such runs and two block benches shared the machine, so the CPU figures compare only roughly, while the counts of time points do not depend on the load. Time points are accepted plus rejected.
+
+| Setting | SNDR (dB) | CPU per clock | Time points per clock | Accepted | Rejected | Analysis time |
+|---|---|---|---|---|---|---|
+| trapezoidal, trtol 1 (as before) | 62.53 | 7.18 s | 452 | 177908 | 67013 | 3892 s |
+| gear, trtol 1 | 66.28 | 9.82 s | 645 | 249097 | 100443 | 5322 s |
+| gear, xtrtol 3 | 67.00 | 7.08 s | 434 | 169733 | 65514 | 3837 s |
+| gear, xtrtol 7 | stopped at 12.99 us | | | 94148 | 32284 | 2135 s |
+| gear, xtrtol 7, itl4 100 | stopped at 12.99 us | | | 94148 | 32284 | 2314 s |
+| gear, xtrtol 7, rshunt 1e12 (taken) | 63.32 | 5.61 s | 303 | 122249 | 41770 | 3041 s |
+
+The trapezoidal record at trtol 1 with the MOS clamps reads the same figure and the same number of time points as the CI run of commit f14958e with the kit's ESD diodes (62.53 dB, 452 a clock), so the clamps alone change nothing at that setting. Gear at xtrtol 7 stopped at 12.99 us, 415.6 clocks into the 542, on "Timestep too small" with no device named, after 1313 iterations at the last time point. A larger itl4 left every count unchanged, so the stop is not a Newton iteration limit. With rshunt, which puts 1 Tohm from every node to ground, the record runs to its end. A node left floating by switches that are all off is the likely cause, since rshunt gives such a node a path to ground, but this was not traced to a node.
+
+The whole-circuit records now run gear at xtrtol 7 with rshunt 1e12. The tone figure moves from 62.53 to 63.32 dB, within the estimator's spread of 1.84 dB over noise seeds, and the record needs 33 % fewer time points. The dc records at this setting without rshunt (run before it was added) read 0.039 % FS for dc_pos at ff_hot, -0.065 % FS for dc_neg at ss_cold, 0.000 % FS for dc_zero at ss_cold and -0.013 % FS for dc_zero at tt, against 0.052, -0.091, 0.000 and -0.013 % FS in the CI run of commit f14958e, with 35 % fewer time points. The CI run of the change, with its CPU per clock, is given in the README.
 
 ## Order of the runs
 

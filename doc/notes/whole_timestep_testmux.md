@@ -11,3 +11,7 @@ Tried before the fix, outside CI: `gmin=1e-10 itl4=40` in the whole-circuit opti
 With trtol back at 7 in the whole-circuit records (doc/notes/whole_cpu.md), the ESD diodes on the bus stopped the records again, at 0.36 us in a 28-clock record at tt and at 2.7 us in dc_pos at ff_hot, each on "Timestep too small" at one of the two diodes. The bus held 1.4 to 1.5 uV and alternated between the two values from step to step. The diodes' series resistance (200 ohm over an area factor of 35) behind 33 fF of junction makes a 0.2 ps node, and the bus itself carries only 10 fF.
 
 Moving the clamps onto ATEST, ahead of the 1 kohm rppd, let a 28-clock record at tt and the dc records at ss_cold and ff_hot run through under gear, but the tone record at tt still stopped at 0.86 us on the diode at ATEST. The clamps are also meant to be secondary, behind the series resistor, so they went back to the bus, and the whole-circuit records stay at trtol 1, where they run through.
+
+## MOS clamps
+
+The secondary clamps are now an NMOS (8/0.5 um, four fingers) with gate, source and body on VSS and a PMOS of the same size with gate, source and body on VDDA, both with their drains on the bus. Their drain junctions are the clamp diodes, n+ to p-well and p+ to n-well, as in the kit's secondary protection cell. The junctions are part of the MOS model, so no series-resistance node is added. With these clamps the whole-circuit records run at trtol 7 under gear (Whole-circuit records cost more than 10 s a clock, section on gear at trtol 7), and under trapezoidal integration at trtol 1 the tone record reads the same as with the ESD diodes.
