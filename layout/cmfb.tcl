@@ -5,14 +5,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 namespace import draw::*
 
-set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build/layout"}]
-file mkdir $build
-cd $build
-drc off
-snap internal
-load cmfb -silent
-select top cell
-erase *
+begin_cell cmfb
 
 # ----------------------------------------------------------------------------
 # Switches

@@ -7,7 +7,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval draw {
-    namespace export q rect pin row_width mos_row ring interconnect stack mim
+    namespace export begin_cell q rect pin row_width mos_row ring interconnect stack mim
     variable cont        0.20   ;# diffusion contact strip, also the via width
     variable gate_cont   0.11   ;# gate to diffusion contact
     variable diff_cont   0.07   ;# diffusion around a contact
@@ -23,6 +23,20 @@ namespace eval draw {
     variable tracks {}
     variable taps {}
     variable landings {}
+}
+
+# empty cell in the build folder, BUILD or build/layout
+proc draw::begin_cell {name} {
+    global env
+    set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build/layout"}]
+    file mkdir $build
+    cd $build
+    drc off
+    snap internal
+    file delete -force $name.mag
+    load $name -silent
+    select top cell
+    erase *
 }
 
 # snap to the 5 nm grid

@@ -5,15 +5,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 namespace import draw::*
 
-set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build/layout"}]
-file mkdir $build
-cd $build
-drc off
-snap internal
-file delete -force integrator1.mag
-load integrator1 -silent
-select top cell
-erase *
+begin_cell integrator1
 
 # ----------------------------------------------------------------------------
 # Pins of the drawn cells
