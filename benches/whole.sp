@@ -26,13 +26,12 @@
 
 * The SC nodes and latches leave no DC solution, so the record starts
 * from discharged nodes with the supplies up.
-* Whole-circuit records run gear at reltol 1e-3 with KLU (block benches keep
-* gear at 1e-4). The controller's XSPICE instances make ngspice drop trtol to
-* 1, so xtrtol puts the default 7 back. At trtol 7 trapezoidal integration
-* collapsed its time step within the first microsecond, and gear without
-* rshunt collapsed at 13 us of the tone record. rshunt puts 1 Tohm from every
-* node to ground, 1 pA at a volt, far below the junction leakage.
-.option reltol=1e-3 method=gear klu xtrtol=7 rshunt=1e12
+* Whole-circuit records run trapezoidal at reltol 1e-3 with KLU, which costs
+* about a third of the CPU of gear at 1e-4 (block benches keep the latter).
+* The controller's XSPICE instances make ngspice drop trtol to 1. Gear at
+* trtol 7 (xtrtol) needs a third fewer time points, but its records stopped
+* on a timestep collapse at a latch edge, so trtol stays at 1.
+.option reltol=1e-3 method=trap klu
 .tran 1n {stop_clocks*tclk} 0 1n uic
 
 .control
