@@ -177,11 +177,12 @@ R9 by the settling bench (doc/notes/settling.md).
      - serious
      - Found: ngspice sets trtol to 1 once any XSPICE instance is present,
        which doubles the whole circuit's time points, and signoff starts
-       the dc runs before the tone record. The whole-circuit records now run
-       gear at trtol 7 (xtrtol) with rshunt, after the test mux's clamps
-       became MOS junctions: 303 against 452 time points a clock in the
-       tone record at tt (Whole-circuit records cost more than 10 s a
-       clock).
+       the dc runs before the tone record. Not mended: gear at trtol 7
+       (xtrtol), after the test mux's clamps became MOS junctions, needs
+       303 against 452 time points a clock in the tone record at tt, but
+       its records stopped on a timestep collapse at a latch edge, so they
+       stay trapezoidal at trtol 1 (Whole-circuit records cost more than
+       10 s a clock).
      - CPU figures printed by the tone bench and CI's recorded time, in the
        README.
    * - R5

@@ -154,9 +154,9 @@ The couplings that add to the capacitors are 8.4 fF between the plates of Cs1 on
 
 ### 8.1 OTA open loop
 
-signoff/modulator.toml now gives ota and cmfb their layout keys. Its kind (models) accepts them, and every bench of that configuration then simulates the Magic extraction of both cells after a netgen match, with the bias cell as schematic. The run folder's cells.spice holds "ota, extracted by Magic" and "cmfb, extracted by Magic". The configuration's DRC and LVS checks are not run in that kind, so the drawn checks of these cells stand in signoff/integrator1.toml.
+With layout keys for ota and cmfb, signoff/modulator.toml accepts them in its kind (models), and every bench of that configuration then simulates the Magic extraction of both cells after a netgen match, with the bias cell as schematic. The run folder's cells.spice holds "ota, extracted by Magic" and "cmfb, extracted by Magic". The configuration's DRC and LVS checks are not run in that kind, so the drawn checks of these cells stand in signoff/integrator1.toml. The whole-circuit records cost too much on the extracted cells for CI (Whole-circuit records cost more than 10 s a clock, section on gear at trtol 7), so the keys are not in signoff/modulator.toml, and the OTA rows of the specification stand on the extracted OTA as rows of signoff/integrator1.toml.
 
-The open-loop response of the OTA into 1 pF is given below. The extracted figures come from `signoff sim signoff/modulator.toml ota_ac --corner C -j 1` and the schematic ones from the same command with `--schematic`. An extracted run took 47 s to 51 s of CPU and a schematic one 13 s to 22 s.
+The open-loop response of the OTA into 1 pF is given below. The extracted figures come from `signoff sim signoff/modulator.toml ota_ac --corner C -j 1` with the layout keys in that configuration, and the schematic ones from the same command with `--schematic`. An extracted run took 47 s to 51 s of CPU and a schematic one 13 s to 22 s.
 
 | Corner  | Netlist   | Gain (dB) | UGF (MHz) | PM (deg) | Gain at 1.14 V, 85 C (dB) |
 |---------|-----------|-----------|-----------|----------|---------------------------|

@@ -68,7 +68,9 @@ The test mux's secondary clamps are now MOS devices held off, whose drain juncti
 
 The trapezoidal record at trtol 1 with the MOS clamps reads the same figure and the same number of time points as the CI run of commit f14958e with the kit's ESD diodes (62.53 dB, 452 a clock), so the clamps alone change nothing at that setting. Gear at xtrtol 7 stopped at 12.99 us, 415.6 clocks into the 542, on "Timestep too small" with no device named, after 1313 iterations at the last time point. A larger itl4 left every count unchanged, so the stop is not a Newton iteration limit. With rshunt, which puts 1 Tohm from every node to ground, the record runs to its end. A node left floating by switches that are all off is the likely cause, since rshunt gives such a node a path to ground, but this was not traced to a node.
 
-The whole-circuit records now run gear at xtrtol 7 with rshunt 1e12. The tone figure moves from 62.53 to 63.32 dB, within the estimator's spread of 1.84 dB over noise seeds, and the record needs 33 % fewer time points. The dc records at this setting without rshunt (run before it was added) read 0.039 % FS for dc_pos at ff_hot, -0.065 % FS for dc_neg at ss_cold, 0.000 % FS for dc_zero at ss_cold and -0.013 % FS for dc_zero at tt, against 0.052, -0.091, 0.000 and -0.013 % FS in the CI run of commit f14958e, with 35 % fewer time points. The CI run of the change, with its CPU per clock, is given in the README.
+Gear at xtrtol 7 with rshunt 1e12 was then taken for every whole-circuit record, together with the extracted OTA and CMFB, and a clean-clone CI run of commit 8de9c79 was started. Its dc_zero record at tt stopped at 2.33 us on the same "Timestep too small" with no device named, and the run was stopped there. The stop at 12.99 us in the tone record and this one both fall 19.1 ns into a clock period (415.61 and 74.61 periods), 3.5 ns after the rising CLK edge, where the comparators regenerate and the controller's bridges see their outputs cross. The collapse follows the latch edge rather than a floating node, and rshunt only moved it. A record at dc_zero, where comparator 7 sits at its threshold, meets a near-metastable decision more often than the tone.
+
+The whole-circuit records therefore run trapezoidal at trtol 1 again, where no record has stopped since the clamps were mended. The eight other dc records of that CI run finished (analysis times 862 to 970 s on the extracted cells, against 890 to 1090 s on the schematics at trapezoidal and trtol 1 in the CI run of commit f14958e). The extracted cells cost about as much as gear at trtol 7 saves, so the whole-circuit records also stay on the schematics (signoff/pending).
 
 ## Order of the runs
 
