@@ -93,7 +93,7 @@ The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `
 
 Two commands do all the set-up on a fresh machine with the kit and the EDA
 tools of this project's machine image (ngspice 45 with d_cosim and Icarus,
-xschem, Icarus Verilog, Yosys). The first builds everything from source and
+xschem, Magic, Icarus Verilog, Yosys). The first builds everything from source and
 runs the main job, the whole modulator converting the -6 dBFS tone at tt,
 and writes its spectrum to build/tone_spectrum.png. The second runs the tests
 of the measurement scripts.
@@ -107,8 +107,11 @@ Sign-off needs the command `signoff`, which this project does not contain.
 `signoff run signoff/modulator.toml` runs every bench at every corner of the
 specification and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which CI prints. `.ci/run` builds everything, runs the tests
-and then the whole sign-off.
+signoff/pending, which CI prints. `signoff run signoff/integrator1.toml`
+signs off the drawn first integrator core (DRC, LVS, extraction, its own rows
+on the extracted netlist and the planted layout fault). `.ci/run` builds
+everything, including the layouts, runs the tests and then both sign-offs,
+the core's beside the whole.
 
 ## 5 Files
 
@@ -118,10 +121,11 @@ The table below lists where each part lives.
 |---|---|
 | xschem/ | leaf cells (ota, cmfb, bias, comparator, ladder, dac, clockgen, testmux) |
 | spice/ | hand-written levels: integrators, quantizer, core, top, the controller's d_cosim wrapper |
+| layout/ | Magic Tcl scripts of the drawn first integrator core (ota, cmfb, the Cs1 and Ci1 array, integrator1) |
 | rtl/control.sv | the controller |
 | flow/ | Yosys synthesis of the controller onto the kit's standard cells, and its SPICE writer |
 | benches/ | ngspice decks and command benches |
 | measure/ | measurement scripts (codes, sinc-squared mean, SNDR, DNL, trim search, power) |
-| tests/ | tests of the measurement scripts, their cases and the planted fault |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement scripts, their cases and the planted faults |
+| signoff/ | sign-off configurations (modulator.toml for the whole, integrator1.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design review record and design notes |

@@ -72,6 +72,30 @@ Gear at xtrtol 7 with rshunt 1e12 was then taken for every whole-circuit record,
 
 The whole-circuit records therefore run trapezoidal at trtol 1 again, where no record has stopped since the clamps were mended. The eight other dc records of that CI run finished (analysis times 862 to 970 s on the extracted cells, against 890 to 1090 s on the schematics at trapezoidal and trtol 1 in the CI run of commit f14958e). The extracted cells cost about as much as gear at trtol 7 saves, so the whole-circuit records also stay on the schematics (signoff/pending).
 
+## The collapse at the latch edge
+
+The failing case of that CI run (dc_zero at tt, gear at xtrtol 7 with rshunt, extracted OTA and CMFB) was run again with three changes, each by `signoff sim signoff/modulator.toml dc_zero --corner tt -j 1` on a worktree of commit 8de9c79 with the change, three runs sharing the machine with the CI run's tone record. Time points are accepted plus rejected.
+
+| Change | Record | dc_zero (% FS) | Accepted | Rejected | Analysis time |
+|---|---|---|---|---|---|
+| none (the CI run) | stopped at 2.33 us | | 16353 | 5820 | 760 s |
+| minbreak 10 ps | ran to its end | 0.000 | 20201 | 7153 | 879 s |
+| xtrtol 5 | ran to its end | 0.000 | 23452 | 9006 | 939 s |
+| schematics of ota and cmfb in place of the extraction | ran to its end | 0.000 | 20493 | 7209 | 612 s |
+
+With minbreak, the least distance that ngspice keeps between breakpoints, at 10 ps the same record runs through at the same cost as gear at xtrtol 7. This fits a collapse between two breakpoints that the latch edge sets almost at one instant. The setting was then tried on more records on the schematics (gear, xtrtol 7, rshunt 1e12, minbreak 10 ps, `signoff sim signoff/modulator.toml BENCH --corner C`, five runs sharing the machine), and it is not mended:
+
+| Record | Result | Accepted | Rejected | Analysis time |
+|---|---|---|---|---|
+| dc_zero at tt | 0.000 % FS | 20277 | 7105 | 599 s |
+| dc_zero at ss_cold | stopped at 0.99 us, "trouble with node vinp" | 7103 | 2764 | 246 s |
+| dc_zero at ff_hot | 0.000 % FS | 20290 | 7300 | 598 s |
+| dc_neg at ss_cold | -0.052 % FS | 20711 | 7689 | 629 s |
+| dc_pos at ff_hot | 0.039 % FS | 21327 | 7563 | 639 s |
+| power at tt | 1.895 mW | | | |
+
+The stop at ss_cold falls 21.3 ns into a clock period on the input node, so gear at trtol 7 has now collapsed at three places under four settings, and no setting has yet carried every record. The last line of the first table shows the cost of the extracted cells at equal settings, 44 % more analysis time than the schematics. These runs came after the CI run of the README had started, so the records stay trapezoidal at trtol 1 there.
+
 ## Order of the runs
 
 `signoff run` starts the runs in the order of the rows that use their benches, and the included limits come first. The locked dc rows stand before the tone row, so the nine dc runs take the first slots and the tone record starts only when one of them ends, about 20 minutes into CI. The bench order in the configuration does not change this.
