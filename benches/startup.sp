@@ -60,22 +60,25 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
   save @n.xdut.x1.xm1.nsg13_lv_pmos[ids]
 
   * Reference run: supplies up and bias forced conducting at t = 0. The mean
-  * tail current over its last microsecond is the final value. An operating
-  * point was not used because it fails to converge with the clock generator
-  * at ss_cold.
-  tran 10n 3u uic
+  * tail current over its second microsecond is the final value; the ramped
+  * run below reaches it within 0.25 us at every corner. An operating point
+  * was not used because it fails to converge with the clock generator at
+  * ss_cold.
+  tran 10n 2u uic
   let itail = abs(@n.xdut.x1.xm1.nsg13_lv_pmos[ids])
   let i_ref = 0
-  meas tran i_ref avg itail from=2u to=3u
+  meas tran i_ref avg itail from=1u to=2u
   set final = $&i_ref
   echo "tail current of the conducting reference: $final A"
 
-  * ramp from a discharged circuit, recorded to 15 us after 90 % of the supply
+  * ramp from a discharged circuit, recorded to 11.1 us after 90 % of the
+  * supply: the row's 10 us and 1.1 us more in which the current must stay
+  * within 5 %
   alterparam vfrom = 0
   alterparam icon = 0
   reset
   save @n.xdut.x1.xm1.nsg13_lv_pmos[ids]
-  tran 10n 15.9u uic
+  tran 10n 12u uic
   let itail = abs(@n.xdut.x1.xm1.nsg13_lv_pmos[ids])
   let dev   = abs(itail - $final) / $final
   let t90   = 0.9e-6

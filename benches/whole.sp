@@ -28,11 +28,12 @@
 * from discharged nodes with the supplies up.
 * Whole-circuit records run trapezoidal at reltol 1e-3 with KLU, which costs
 * about a third of the CPU of gear at 1e-4 (block benches keep the latter).
-* The controller's XSPICE instances make ngspice drop trtol to 1. Gear at
-* trtol 7 (xtrtol) needs a third fewer time points, but its records stopped
-* on a timestep collapse at a latch edge, so trtol stays at 1.
-.option reltol=1e-3 method=trap klu
-.tran 1n {stop_clocks*tclk} 0 1n uic
+* The controller's XSPICE instances make ngspice drop trtol to 1; xtrtol
+* restores the default of 7. At trtol 7 a step of up to 1 ns could cross the
+* comparators' latch edge and the record stopped there on a timestep
+* collapse, so the largest step is 200 ps (doc/notes/whole_cpu.md).
+.option reltol=1e-3 method=trap klu xtrtol=7
+.tran 1n {stop_clocks*tclk} 0 200p uic
 
 .control
 set noaskquit
