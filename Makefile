@@ -96,7 +96,7 @@ test: $(DEPS_STAMP)
 signoff: all $(DEPS_STAMP)
 	signoff run $(CONFIG)
 
-# quantizer DNL under mismatch, ten samples at tt, outside CI (about 46 min
-# of CPU a sample)
+# quantizer DNL under mismatch, ten samples at tt, outside CI (about 15 min
+# of a core a sample)
 dnl: all $(DEPS_STAMP)
 	signoff sim benches/dnl.toml dnl --corner tt --samples 10

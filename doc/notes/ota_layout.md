@@ -209,7 +209,7 @@ When M14 and M15 were moved beside the M8 and M9 rows, each Metal2 track was sti
 
 ### 9.4 MIM.e in Magic
 
-Magic's MIM.e check flags TopMetal1 within 0.6 um of a MIM that it does not cover. The first CMFB drawing brought the small capacitors' top plates out 0.23 um from the MIM edge, and the lead was moved to the capacitor's centre line. Magic still flags every lead where it crosses the 0.2 um MIM border beyond the top-plate contact, which no lead from the plate can avoid. The kit's KLayout deck, which the sign-off uses, finds no error there.
+Magic's MIM.e check flags TopMetal1 within 0.6 um of a MIM that it does not cover. The first CMFB drawing brought the small capacitors' top plates out 0.23 um from the MIM edge, and the wire was moved to the capacitor's centre line. Magic still flags every such wire where it crosses the 0.2 um MIM border beyond the top-plate contact, which no wire from the plate can avoid. The kit's KLayout deck, which the sign-off uses, finds no error there.
 
 ### 9.5 a1 low at ss_cold
 

@@ -96,6 +96,44 @@ With minbreak, the least distance that ngspice keeps between breakpoints, at 10 
 
 The stop at ss_cold falls 21.3 ns into a clock period on the input node, so gear at trtol 7 has now collapsed at three places under four settings, and no setting has yet carried every record. The last line of the first table shows the cost of the extracted cells at equal settings, 44 % more analysis time than the schematics. These runs came after the CI run of the README had started, so the records stay trapezoidal at trtol 1 there.
 
+## Trapezoidal at trtol 7 with a 200 ps largest step
+
+With the MOS clamps in the test mux, trapezoidal integration at xtrtol 7 had not been tried on full records. It was run on six records (`signoff sim signoff/modulator.toml BENCH --corner C` on worktrees of commit 73fe353 with `xtrtol=7` added to the whole-circuit deck, six runs sharing the machine). Each stopped within 2.6 us on "Timestep too small" with a step of 1.25e-21 s and the cause unrecorded, and every stop fell 18.3 to 22.2 ns into a clock period:
+
+| Record | Stop | Time in the period |
+|---|---|---|
+| dc_zero at tt | 0.302 us | 20.9 ns |
+| tone at tt | 0.770 us | 20.0 ns |
+| dc_pos at ff_hot | 0.581 us | 18.3 ns |
+| dc_zero at ss_cold | 1.116 us | 22.2 ns |
+| dc_zero at ff_hot | 1.488 us | 19.1 ns |
+| dc_neg at ss_cold | 2.584 us | 21.5 ns |
+
+Copies of three of these decks, run by hand to 1 us or more past the stop, showed that the controller's bridges are not the cause: with the code bridges' two thresholds made one (no unknown state), all three stopped at the same instants as before, and bridge delays of 20 ps in place of 1 ps moved the stops (dc_zero at 0.301 us, the tone at 0.427 us) and carried dc_pos through. 1 nF at the VREFP, VREFN and VCM pins moved them later (0.614 us and 0.800 us for dc_zero and the tone), and xmu 0.4 (damped trapezoidal) carried two of the three but stopped the tone at 1.519 us.
+
+A copy of the dc_zero deck at tt that saved every node up to its stop shows the cause. Between the clock edges the steps grow toward the 1 ns limit, and the comparators' latch line rises through mid-supply about 4.2 ns after the rising CLK edge (19.8 ns into the period). In the period of the stop, steps of 0.79 and 0.77 ns crossed that edge, and the record stopped 1.1 ns after it, while the comparators regenerate. Two periods earlier, a step of 0.28 ns through the same edge had left the latch line and comparator 14's latchb node alternating by 20 to 36 mV at every step, the undamped point-to-point ringing of the trapezoidal rule on a stiff node. The same latch edge is where gear at trtol 7 stopped (3.5 ns after the rising CLK edge, in the section above). The stops thus follow long steps across the latch edge, so the largest step of the transient (the fourth argument of `.tran`, 1 ns before) was lowered:
+
+| Largest step | Records run to their end (short copies, to 1.3 to 3.0 us) | Stopped |
+|---|---|---|
+| 200 ps | dc_zero at tt, ss_cold and ff_hot; tone at tt; dc_pos at ff_hot; dc_neg at ss_cold | none |
+| 300 ps | dc_zero at tt | tone at tt (0.145 us), dc_pos at ff_hot (1.113 us) |
+
+The six short copies at 200 ps took 285 to 291 time points a clock (accepted and rejected, the 14 clocks of reset before the record included), against 452 at trtol 1.
+
+The full records were then run at trapezoidal, xtrtol 7 and a largest step of 200 ps (`signoff sim signoff/modulator.toml tone dc_neg dc_zero dc_pos power -j 8` on a worktree of commit 73fe353 with the setting, eleven runs and up to four other simulations sharing the eight cores). Every record ran to its end. The figures before are those of the same circuit at trapezoidal and trtol 1, from the clean-clone CI run of commit 6180a1a (its dc rows; that run's tone record was not seen to its end) and, for the tone, from a run of the tone bench alone on a worktree of commit 73fe353 at trtol 1, which took 457 time points and 7.20 s of CPU a clock.
+
+| Record | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) | Analysis time |
+|---|---|---|---|---|---|
+| dc_neg (% FS) | -0.0130 | -0.0651 | -0.0130 | -0.0391, -0.1042, -0.0260 | 425 to 441 s |
+| dc_zero (% FS) | 0.0000 | 0.0000 | 0.0000 | 0, 0, 0 | 423 to 433 s |
+| dc_pos (% FS) | 0.0260 | 0.0651 | 0.0130 | 0.0130, 0.0911, 0.0391 | 429 to 440 s |
+| power (mW) | 1.8885 | | | | |
+| tone (dB) | 60.40 | | | 64.59 | 2396 s (3900 s before) |
+
+The dc records took 26.7 to 27.4 thousand time points for 94 clocks (285 to 291 a clock) and 423 to 441 s of analysis, against 1030 to 1190 s in the CI run of commit 6180a1a. The tone record took 289 time points and 4.42 s of CPU a clock (136352 accepted, 20262 rejected), against 452 and 7.18 s at trtol 1. Each dc figure moved by 0.039 % FS or less, against limits of +-0.5 % FS. The tone's move is not within the 2 dB that the estimate's spread suggests for a changed solver setting: 60.40 dB against 64.59 dB, 4.19 dB lower. Two records whose injected noise and trajectories differ have a difference with a standard deviation of about 2.6 dB (1.84 dB for each, for the ideal loop scored the same way), so the move is 1.6 of those; on the earlier circuit, gear and trapezoidal integration at the same trtol 1 differed by 3.75 dB (66.28 and 62.53 dB, section above). The two spectra agree in bins 2 to 9 (-73.3 and -74.7 dBc summed, tone bins left out) and differ in bins 10 to 16 (-62.0 against -66.4 dBc summed), where the shaped quantization noise rises toward the band edge; no harmonic stands above that noise (the third, in bin 15, reads -67 dBc at trtol 7 and -85 dBc at trtol 1). Whether the loss at the band edge is numerical, from the larger truncation error allowed in the integrators' settling, or a different noise path of the loop, is not isolated: a record at trtol 7 with a tighter reltol, or several noise seeds at both settings, would tell. The lower reading is the one the tone row is judged on, and it stays open in signoff/pending (tone_solver_gap).
+
+The same setting with the OTA and CMFB from their extracted layouts (layout keys in the configuration, `signoff sim signoff/modulator.toml tone dc_zero --corner tt -j 2` on a worktree of commit 73fe353, nine to ten simulations sharing the machine) read 0.0000 % FS for dc_zero and 61.19 dB for the tone, at 289 time points and 6.30 s of CPU a clock, and 577 s of analysis for dc_zero against 431 s on the schematics. The extraction gives each finger its own device: the OTA's 17 devices become 154, so the whole circuit evaluates about 270 more MOS devices at every iteration.
+
 ## Order of the runs
 
 `signoff run` starts the runs in the order of the rows that use their benches, and the included limits come first. The locked dc rows stand before the tone row, so the nine dc runs take the first slots and the tone record starts only when one of them ends, about 20 minutes into CI. The bench order in the configuration does not change this.
