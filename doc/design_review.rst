@@ -199,9 +199,15 @@ R9 by the settling bench (doc/notes/settling.md).
        reset at vcm), and the thresholds are pulled 8 to 10 % toward
        mid-scale, so comparators 0 and 14 move 38 mV inward.
      - serious
-     - None yet. The fix of R1 must keep the overdrive at ss_cold without
-       the compression.
-     - The comparator bench's offset row (stretch) and shift figures.
+     - The comparator's tail is a 1u/0.5u device that limits the
+       evaluation current, and the pair is 16u/0.5u (same gate area), so
+       the pair runs near moderate inversion while its gates still reset
+       to vcmi: offset sigma 4.6 mV rms over four samples against 9.7 mV,
+       comparator 0's shift +12.5 mV at tt against +37.5 mV, resolve time
+       4.18 ns at ss_cold against 3.53 ns (Comparator offset: a
+       current-limited tail). The stretch figure of 4 mV is still missed.
+     - The comparator bench's resolve row, offset row (stretch) and shift
+       figures; the DNL record outside CI.
    * - R7
      - ota_ac at 1.14 V and 85 C: the gain falls to 46.3 dB at ff and
        50.5 dB at tt, because the PMOS cascodes leave saturation as the

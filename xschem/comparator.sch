@@ -95,18 +95,22 @@ C {lab_pin.sym} 1020 420 0 0 {name=l53 lab=latchb}
 C {lab_pin.sym} 980 450 0 0 {name=l54 lab=latch}
 C {lab_pin.sym} 1020 480 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1020 450 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=MTAIL l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u/0.5u: limits the evaluation current, so the pair's source falls to where
+its overdrive is small: 4.6 mV offset sigma against 9.7 mV with a 2u/0.13u switch
+(doc/notes/comparator_offset_tail.md)} 440 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=MTAIL l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 530 0 0 {name=l57 lab=vddd}
 C {lab_pin.sym} 380 560 0 0 {name=l58 lab=latchb}
 C {lab_pin.sym} 420 590 0 0 {name=l59 lab=tail}
 C {lab_pin.sym} 420 560 0 0 {name=l60 lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 680 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 680 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 650 0 0 {name=l61 lab=tail}
 C {lab_pin.sym} 180 680 0 0 {name=l62 lab=gp}
 C {lab_pin.sym} 220 710 0 0 {name=l63 lab=d1}
 C {lab_pin.sym} 220 680 0 0 {name=l64 lab=vddd}
-T {8u/1u: sets offset, gate cap comparable to the 100 fF at each top plate} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16u/0.5u: 8 um2 sets the pair's Vt spread, gate cap comparable to the 100 fF at each top plate;
+wide and short so that the tail's current leaves it near moderate inversion (high gm/Id)} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 680 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 0 {name=l65 lab=tail}
 C {lab_pin.sym} 580 680 0 0 {name=l66 lab=gn}
 C {lab_pin.sym} 620 710 0 0 {name=l67 lab=d2}
