@@ -56,6 +56,12 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
 .ic v(vbn)={icon * 0.38} v(vbp)={icon * (vdd - 0.6)}
 +   v(vcn)={icon * 0.66} v(vcp)={icon * (vdd - 0.9)}
 
+* Trapezoidal at reltol 1e-3 with KLU, as the whole-circuit records: about a
+* quarter of the CPU of the block benches' gear at 1e-4, with the same start-up
+* time within 1e-5 us at each corner (doc/notes/whole_cpu.md, order of the
+* runs).
+.option reltol=1e-3 method=trap klu
+
 .control
   save @n.xdut.x1.xm1.nsg13_lv_pmos[ids]
 

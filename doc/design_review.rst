@@ -59,9 +59,8 @@ yet.
        errors worth 59 to 64 dB.
      - serious
      - Ladder units of at least 100 um^2.
-     - trim row under mismatch (10 samples) in CI. The dnl bench runs
-       outside CI (46 min of CPU a sample); 2 of its 10 samples are
-       recorded.
+     - trim row under mismatch (10 samples) and the dnl row (10 samples)
+       in CI.
        The model's mismatch sweep is not built yet.
    * - 6
      - dc_zero without mismatch rests on the symmetric point, comparator 7
@@ -175,14 +174,15 @@ R9 by the settling bench (doc/notes/settling.md).
    * - R4
      - The clean-clone CI run took 120 min 55 s and 394 CPU-minutes.
      - serious
-     - Found: ngspice sets trtol to 1 once any XSPICE instance is present,
-       which doubles the whole circuit's time points, and signoff starts
-       the dc runs before the tone record. Not mended: gear at trtol 7
-       (xtrtol), after the test mux's clamps became MOS junctions, needs
-       303 against 452 time points a clock in the tone record at tt, but
-       its records stopped on a timestep collapse at a latch edge, so they
-       stay trapezoidal at trtol 1 (Whole-circuit records cost more than
-       10 s a clock).
+     - ngspice sets trtol to 1 once any XSPICE instance is present, which
+       doubles the whole circuit's time points. The whole-circuit records
+       run trapezoidal at xtrtol 7 with a largest step of 200 ps (289
+       against 452 time points a clock in the tone record at tt; longer
+       steps crossed the latch edge and stopped on a timestep collapse),
+       the start-up records are as long as their row needs and run
+       trapezoidal, and the DNL record runs trapezoidal with a 400 ps
+       largest step, so its ten samples run in CI (Whole-circuit records
+       cost more than 10 s a clock; Quantizer DNL record).
      - CPU figures printed by the tone bench and CI's recorded time, in the
        README.
    * - R5
@@ -207,7 +207,7 @@ R9 by the settling bench (doc/notes/settling.md).
        4.18 ns at ss_cold against 3.53 ns (Comparator offset: a
        current-limited tail). The stretch figure of 4 mV is still missed.
      - The comparator bench's resolve row, offset row (stretch) and shift
-       figures; the DNL record outside CI.
+       figures; the dnl row (10 samples) in CI.
    * - R7
      - ota_ac at 1.14 V and 85 C: the gain falls to 46.3 dB at ff and
        50.5 dB at tt, because the PMOS cascodes leave saturation as the
@@ -233,6 +233,10 @@ R9 by the settling bench (doc/notes/settling.md).
        OTA loop with its switches is the larger part (1.64 ns with the DAC
        lines held).
      - moderate
-     - None yet.
+     - The top-plate switches of Cs1 are 16u/0.13u (8u before) and the DAC's
+       switches of taps 8 to 26 are 80u/0.45u (40u before), in the drawn
+       core and the schematic: 1.634 and 1.667 ns at ss_cold, 1.315 and
+       1.186 ns at tt, 0.981 and 0.862 ns at ff_hot. Each change alone
+       left the rows missed at ss_cold (Settling on p2, section 6).
      - The rows dac_tau and ota_closed_loop_tau of the project's
        configuration, every corner.

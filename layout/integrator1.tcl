@@ -138,7 +138,7 @@ proc alternate {count first second gate} {
 set nmos_rows [list \
     [list 5.0 0.3  [alternate 8 vdacp botp p2d] {vdacp botp} {p2d}] \
     [list 4.0 0.3  [alternate 3 inp botp p1d] {inp botp} {p1d}] \
-    [list 4.0 0.13 {{sumn p2 topp} {topp p1 vcmi} {vcmi p1 topp} {topp p2 sumn}} {sumn topp vcmi} {p1 p2}] \
+    [list 4.0 0.13 [concat [lrepeat 2 {sumn p2 topp} {topp p1 vcmi} {vcmi p1 topp} {topp p2 sumn}]] {sumn topp vcmi} {p1 p2}] \
     [list 2.0 0.3  {{outp int_reset sumn}} {outp sumn} {int_reset}]]
 set pmos_rows [list \
     [list 5.0 0.3  [alternate 16 vdacp botp p2db] {vdacp botp} {p2db}] \

@@ -32,10 +32,14 @@ XM7       botn  p2d   vdacn vss   sg13_lv_nmos  w=40u l=0.3u ng=8  m=1
 XM8       botn  p2db  vdacn vdda  sg13_lv_pmos  w=80u l=0.3u ng=16 m=1
 
 * top plate to vcmi on p1 and to the OTA input on p2, near 0.3 V
-XM9       topp  p1    vcmi  vss   sg13_lv_nmos  w=8u  l=0.13u ng=2 m=1
-XM10      topn  p1    vcmi  vss   sg13_lv_nmos  w=8u  l=0.13u ng=2 m=1
-XM11      topp  p2    sumn  vss   sg13_lv_nmos  w=8u  l=0.13u ng=2 m=1
-XM12      topn  p2    sump  vss   sg13_lv_nmos  w=8u  l=0.13u ng=2 m=1
+* 16u: at ss_cold (0.84 V of gate drive) the p2 switch sits in series with
+* Cs1 inside the OTA's loop; 8u left the p2 network at tau = 1.9 ns against
+* 1.7 ns (doc/notes/settling.md). The p1 switch keeps the same size so that
+* both inject the same charge into the top plate.
+XM9       topp  p1    vcmi  vss   sg13_lv_nmos  w=16u l=0.13u ng=4 m=1
+XM10      topn  p1    vcmi  vss   sg13_lv_nmos  w=16u l=0.13u ng=4 m=1
+XM11      topp  p2    sumn  vss   sg13_lv_nmos  w=16u l=0.13u ng=4 m=1
+XM12      topn  p2    sump  vss   sg13_lv_nmos  w=16u l=0.13u ng=4 m=1
 
 * ============================================================================
 * Integrating capacitors and reset

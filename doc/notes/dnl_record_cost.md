@@ -25,3 +25,15 @@ The histograms of sample 2 differ by one hit in nine of the 16 codes (gear 25 19
 All ten samples were then run at the new setting (`signoff sim benches/dnl.toml dnl --corner tt --samples 10 -j 6`, same worktree): 0.3913, 0.3397, 0.5243, 0.3883, 0.4737, 0.4000, 0.2913, 0.2488, 0.3462 and 0.3659 LSB. Sample 3 misses the limit of 0.5 LSB. These are the first DNL figures since the comparators' reset level moved to vcmi, which raised the offset sigma to 8.7 and 10.6 mV in two draws of the comparator bench (design review, R6). The spread of comparator thresholds is the likely cause, with an LSB of 32 mV (two ladder taps of 0.5 V / 31), but it was not isolated in these runs. The fix belongs to the comparator (R6) and is open.
 
 At about 15 minutes of a core a sample, the ten samples cost about 2.5 hours of CPU, more than half of CI's budget of 240 CPU-minutes, so the bench stays outside CI.
+
+## A 400 ps largest step, and the record in CI
+
+With the current-limited comparator tail the ten samples read 0.1651 to 0.2968 LSB at a 200 ps largest step, about 17 min of a core a sample on a loaded machine (Comparator offset: a current-limited tail). Two copies of the deck with a larger step were run side by side on worktrees of commit e174f4c (`signoff sim benches/dnl.toml dnl --corner tt --samples 2 -j 2` in each, with a tone record and three start-up records sharing the machine):
+
+| Largest step | Sample 1 | Sample 2 | Wall time, user time |
+|---|---|---|---|
+| 200 ps (earlier run) | 0.2258 LSB | 0.1689 LSB | about 17 min a sample |
+| 400 ps | 0.2903 LSB | 0.1727 LSB | 11.8 min, 23.5 CPU-min for both |
+| 1 ns | stopped | stopped | "Timestep too small" at vrefp at 1.334 us |
+
+Sample 1 moves by one hit in a code (0.0625 LSB at 16 hits a code), the resolution of the histogram, and sample 2 by less. At about 12 min of a core a sample the ten samples cost about 2 hours of CPU, so the bench moved into the configuration of CI (`signoff/modulator.toml`) at 400 ps, and the separate configuration and `make dnl` went. The figures of the row and the cost in CI are those of the CI run in the README, section 3.

@@ -42,3 +42,16 @@ No slew figure is printed. Steps of 0.1 V at X1 keep the OTA in its linear range
 ## 5 Not covered
 
 The comparators' reference capacitors, which sample the odd taps on p2, and the test mux's off load on the level taps are not in the bench. Codes other than 7 and 8 are not run. Their taps have lower Thevenin resistance, but the DAC switches near 0.7 V conduct less at ss_cold (design note "DAC switches too weak at mid-rail at ss_cold"). The operating point at ss_cold reports a singular matrix at tap29 before gmin stepping completes, and at tt both gmin methods fail and source stepping finds it. The six measured phases of each run agree within 1 %, so the start of the record does not reach the figures.
+
+## 6 Fix: wider top-plate and DAC switches
+
+Failure: both rows missed 1.7 ns at ss_cold (1.907 and 1.884 ns, section 2). Cause: one coupled pole of the OTA loop with the top-plate switch in series with Cs1, plus the ladder's tap and the DAC switch (section 3). Three attempts, each a `signoff sim signoff/modulator.toml settling --corner CORNER` run on schematic netlists, gear at reltol 1e-4, on worktrees of commit e174f4c with the change (runs sharing the machine):
+
+| Attempt | dac_tau_ns ss_cold | ota_tau_ns ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| before (section 2) | 1.907 | 1.884 | 1.331, 1.289 | 1.102, 0.960 |
+| 1: top-plate switches XM9 to XM12 16u/0.13u (8u) | 1.799 | 1.787 | not run | not run |
+| 2: DAC switches of taps 8 to 26 80u/0.45u (40u) alone | 1.740 | 1.759 | 1.365, 1.236 | 1.027, 0.911 |
+| 3: both | 1.634 | 1.667 | 1.315, 1.186 | 0.981, 0.862 |
+
+Attempt 3 is the design: both rows are met at every corner, with 0.033 ns of margin for ota_tau at ss_cold. The wider DAC switches add junction capacitance to the DAC lines, which is why dac_tau at tt moves up slightly in attempt 2, and their decoder now drives 0.8 pF of gates at those levels. The top-plate switches keep the same size on p1 and p2 so that both inject the same charge. The drawn core carries the wider switches (eight fingers of 4u in the top-plate row of each side), with zero DRC errors and an LVS match in `signoff run signoff/integrator1.toml`. The figures of the other rows with this change are those of the CI run in the README.

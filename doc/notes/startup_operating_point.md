@@ -7,3 +7,13 @@ With the supplies up, the operating point of bias, both integrators and the cloc
 ## Record length
 
 The start-up bench cost about 870 s of CPU at each corner in CI, the longest block bench. Its reference run now lasts 2 us (mean over the second microsecond) instead of 3 us, and the ramped run 12 us instead of 15.9 us, which still covers the row's 10 us after 90 % of the supply and 1.1 us more in which the tail current must stay within 5 %. At tt the figure is unchanged, 0.14795 us against 0.148 us before (`signoff sim signoff/modulator.toml startup --corner tt` on a worktree of commit 73fe353 with the change), in 524 s of wall time with six other simulations sharing the machine.
+
+The bench then moved from the block benches' gear at reltol 1e-4 to trapezoidal at reltol 1e-3 with KLU, the setting of the whole-circuit records. Run on a worktree of commit e174f4c with the change (`signoff sim signoff/modulator.toml startup --corner C --out ...`, three corners side by side with a tone record and two DNL records sharing the machine), and at tt once more on commit e174f4c itself at the same time:
+
+| Corner | gear, reltol 1e-4 | trapezoidal, reltol 1e-3 | User time, trapezoidal |
+|---|---|---|---|
+| tt | 0.147952 us (603 s user time) | 0.147959 us | 163 s |
+| ss_cold | 0.210732 us (earlier run) | 0.210726 us | 165 s |
+| ff_hot | 0.116443 us (earlier run) | 0.11645 us | 157 s |
+
+The figures agree within 1e-5 us at each corner, and the bench costs about a quarter of its CPU at tt.
