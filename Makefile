@@ -15,7 +15,7 @@ export PDK PDK_ROOT
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists control gates layout tone test signoff clean
+.PHONY: all netlists control gates layout tone test signoff dnl clean
 
 all: netlists control gates layout
 
@@ -95,3 +95,8 @@ test: $(DEPS_STAMP)
 
 signoff: all $(DEPS_STAMP)
 	signoff run $(CONFIG)
+
+# quantizer DNL under mismatch, ten samples at tt, outside CI (about 15 min
+# of a core a sample)
+dnl: all $(DEPS_STAMP)
+	signoff sim benches/dnl.toml dnl --corner tt --samples 10

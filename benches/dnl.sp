@@ -87,14 +87,13 @@ cdacn vdacn 0 1.2p
 * ----------------------------------------------------------------------------
 * Trapezoidal at reltol 1e-3 with KLU, as the whole-circuit records: about a
 * third of the CPU of the block benches' gear at 1e-4. The largest step is
-* 400 ps: with steps up to 1 ns the record stopped on a timestep collapse at
-* vrefp, and 400 ps reads the same histograms as 200 ps within one hit a code
-* at about two thirds of the CPU (doc/notes/dnl_record_cost.md).
+* 200 ps, as there: with steps up to a clock period the record stopped on a
+* timestep collapse (doc/notes/dnl_record_cost.md).
 .option reltol=1e-3 method=trap klu
 
 .control
 save vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-tran 31.25n 8.5e-6 0 400p
+tran 31.25n 8.5e-6 0 200p
 * resample on the clock grid, one row per conversion
 linearize vddd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 set wr_singlescale

@@ -55,6 +55,8 @@ The offset sigma is 8.7 to 10.6 mV against the plan's 4 mV and the 5.1 mV measur
 
 The fix is open. It must keep the overdrive at ss_cold, so it lies in the latch devices' area or in a reset level between vcmi and vcm, and it needs the resolve and dc rows at ss_cold run again.
 
+Later: a current-limited tail (1u/0.5u) and a 16u/0.5u pair brought the sigma to 4.6 mV rms over four samples and kept the reset at vcmi (Comparator offset: a current-limited tail). The 4 mV stretch figure is still missed.
+
 ## 5 Thresholds pulled toward mid-scale
 
 The shared-bus shift of comparators 0 and 14 is now 30 to 38 mV inward at tt and ss_cold, against 3 to 7 mV before the reset-level change. It is not confined to the end comparators. A run by hand of the bus deck at tt that bisected comparators 7, 8 and 11 (0.5 mV bracket) gave the shifts below.
@@ -67,6 +69,8 @@ The shared-bus shift of comparators 0 and 14 is now 30 to 38 mV inward at tt and
 | 0 | -451.31 | +37.50 | 8.3 % |
 
 The quantizer therefore behaves as if its thresholds were scaled by about 0.9. The levels of the DAC stay on the ladder, so inside the loop this acts as a quantizer gain and as threshold errors, which the loop shapes. In test mode it compresses every code by the same share, so a DNL normalised to the mean code width sees little of it, but the full-scale transfer of the test mode does. The cause is not isolated yet. It appeared with the reset to vcmi, and one path still to be checked is the larger gate charge of the pair at 0.3 V, which kicks the floating reference island and the bus at the latch edge. The fix is open.
+
+Later: with the current-limited tail the end comparators' shift fell to +12.5 and -12.75 mV at tt (+37.5 mV before), about 3 % of the threshold; the cause of the rest is not isolated (Comparator offset: a current-limited tail).
 
 ## 6 Solver settings
 
