@@ -58,8 +58,7 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
 
 * Trapezoidal at reltol 1e-3 with KLU, as the whole-circuit records: about a
 * quarter of the CPU of the block benches' gear at 1e-4, with the same start-up
-* time within 1e-5 us at each corner (doc/notes/whole_cpu.md, order of the
-* runs).
+* time within 1e-5 us at each corner (doc/notes/startup_operating_point.md).
 .option reltol=1e-3 method=trap klu
 
 .control

@@ -59,8 +59,8 @@ yet.
        errors worth 59 to 64 dB.
      - serious
      - Ladder units of at least 100 um^2.
-     - trim row under mismatch (10 samples) and the dnl row (10 samples)
-       in CI.
+     - trim row under mismatch (10 samples) in CI. The dnl record (10
+       samples) runs outside CI, by make dnl.
        The model's mismatch sweep is not built yet.
    * - 6
      - dc_zero without mismatch rests on the symmetric point, comparator 7
@@ -179,10 +179,11 @@ R9 by the settling bench (doc/notes/settling.md).
        run trapezoidal at xtrtol 7 with a largest step of 200 ps (289
        against 452 time points a clock in the tone record at tt; longer
        steps crossed the latch edge and stopped on a timestep collapse),
-       the start-up records are as long as their row needs and run
-       trapezoidal, and the DNL record runs trapezoidal with a 400 ps
-       largest step, so its ten samples run in CI (Whole-circuit records
-       cost more than 10 s a clock; Quantizer DNL record).
+       and the start-up records are as long as their row needs and run
+       trapezoidal. The DNL record stays outside CI: at a 400 ps step six
+       of its ten samples stopped at vrefp once the DAC's switches were
+       widened (Whole-circuit records cost more than 10 s a clock;
+       Quantizer DNL record).
      - CPU figures printed by the tone bench and CI's recorded time, in the
        README.
    * - R5
@@ -207,7 +208,7 @@ R9 by the settling bench (doc/notes/settling.md).
        4.18 ns at ss_cold against 3.53 ns (Comparator offset: a
        current-limited tail). The stretch figure of 4 mV is still missed.
      - The comparator bench's resolve row, offset row (stretch) and shift
-       figures; the dnl row (10 samples) in CI.
+       figures; the dnl record (10 samples) outside CI.
    * - R7
      - ota_ac at 1.14 V and 85 C: the gain falls to 46.3 dB at ff and
        50.5 dB at tt, because the PMOS cascodes leave saturation as the

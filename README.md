@@ -52,38 +52,50 @@ on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f14958e (`signoff run signoff/modulator.toml`, whole, 100 minutes on 8 cores and 304 CPU-minutes of user time, SIGNOFF OPEN), on the schematics with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (168.6, 146.9 and 191.3 uV rms a sample, differential, at tt, ss_cold and ff_hot), not a transient noise simulation.
+The figures below come from one run of `.ci/run` on a clean clone of commit ed4b172 (the later commits change documents and one bench comment; `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, empty HOME, 8 cores, 52.8 minutes and 166 CPU-minutes of user time, SIGNOFF OPEN for both). The whole-circuit and block rows come from the schematics with junction areas and estimated wire loads. The OTA rows of the specification are stated on the extracted OTA: they come from the first integrator's configuration, which simulates the OTA and CMFB extracted from the drawn core (capacitance only), and the schematic figures of the whole run are given beside them. Nothing comes from the model, which is not built yet. The thermal noise that the whole-circuit benches inject is an estimate from .noise of integrator 1 (about 168 uV rms a sample, differential, at tt), not a transient noise simulation.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 1 MHz band | >= 60 dB | 62.53 | | | tone |
-| Mean-code error at -0.5 FS | +-0.5 % FS | -0.039 | -0.091 | -0.039 | dc_neg |
-| Mean-code error at 0 FS | +-0.5 % FS | -0.013 | 0.000 | 0.000 | dc_zero |
-| Mean-code error at +0.5 FS | +-0.5 % FS | 0.026 | 0.091 | 0.052 | dc_pos |
-| Power, converting the tone | <= 4 mW | 1.90 | | | power |
-| OTA DC gain into 1 pF | >= 55 dB | 65.6 | 68.0 | 62.4 | ota_ac |
-| OTA unity-gain frequency | >= 150 MHz | 255 | 230 | 300 | ota_ac |
-| OTA phase margin | >= 55 deg | 78.4 | 79.0 | 76.7 | ota_ac |
-| Integrator 1 common-mode settling | <= 10 clocks | 0 | 3 | 2 | cm_step |
-| Integrator 2 common-mode settling | <= 10 clocks | 0 | 3 | 2 | cm_step |
-| Integrator 2 common-mode overshoot | <= 5 mV | 0 | 0.22 | 0.24 | cm_step |
-| Bias start-up after 90 % of the supply | <= 10 us | 0.148 | 0.242 | 0.116 | startup |
-| Full-scale error after trim, 10 samples | +-0.5 % FS | -0.087 to -0.071 | | | trim |
-| Full-scale error before trim, 10 samples | reported | -0.087 to -0.071 | | | trim |
-| Trim codes left spare, 10 samples | >= 2 (stretch) | 7 | | | trim |
-| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.352, 0.361 (2 samples, earlier comparator) | | | dnl, outside CI |
-| Comparator resolve time, 0.1 mV, worse sign | <= 7.1 ns (own row) | 2.669 | 3.534 | 2.056 | comparator |
-| Comparator offset sigma, 2 draws of 10 | <= 4 mV (stretch) | 8.74, 10.59 | | | comparator_offset |
-| OTA DC gain at 1.14 V and 85 C | >= 55 dB (own row) | 50.5 | 55.2 | 46.3 | ota_ac, missed |
-| Integrator 2 common-mode overshoot at 1.32 V and -40 C | <= 5 mV (own row) | 2.80 | 8.05 | 0.96 | cm_step, missed at ss_cold |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS tone, 1 MHz band | >= 60 dB | 65.66 | | | schematic | tone |
+| Mean-code error at -0.5 FS | +-0.5 % FS | -0.026 | -0.052 | -0.026 | schematic | dc_neg |
+| Mean-code error at 0 FS | +-0.5 % FS | 0.000 | -0.013 | 0.000 | schematic | dc_zero |
+| Mean-code error at +0.5 FS | +-0.5 % FS | 0.026 | 0.078 | 0.052 | schematic | dc_pos |
+| Power, converting the tone | <= 4 mW | 1.908 | | | schematic | power |
+| OTA DC gain into 1 pF | >= 55 dB | 66.23 | 67.51 | 65.60 | extracted | ota_ac (integrator1) |
+| OTA unity-gain frequency | >= 150 MHz | 244.3 | 197.3 | 315.0 | extracted | ota_ac (integrator1) |
+| OTA phase margin | >= 55 deg | 73.7 | 76.0 | 68.9 | extracted | ota_ac (integrator1) |
+| OTA DC gain, unity-gain frequency, phase margin | as above | 66.21, 247.0, 78.7 | 67.49, 196.9, 80.7 | 65.60, 327.7, 74.6 | schematic | ota_ac |
+| Integrator 1 gain a1 (own row) | 0.495 to 0.505 | 0.4958 | 0.4912, missed | 0.4977 | extracted | integrator1 |
+| Integrator 1 common-mode settling | <= 10 clocks | 0 | 3 | 2 | schematic | cm_step |
+| Integrator 2 common-mode settling (own row) | <= 10 clocks | 0 | 3 | 2 | schematic | cm_step |
+| Integrator 2 common-mode overshoot (own row) | <= 5 mV | 0 | 0.36 | 0.24 | schematic | cm_step |
+| Integrator 2 overshoot at 1.32 V and -40 C (own row) | <= 5 mV | 1.21 | 2.50 | 2.11 | schematic | cm_step |
+| Bias start-up after 90 % of the supply | <= 10 us | 0.179 | 0.242 | 0.116 | schematic | startup |
+| OTA DC gain at 1.14 V and 85 C (own row) | >= 55 dB | 60.61 | 61.78 | 58.25 | extracted | ota_ac (integrator1) |
+| OTA DC gain at +-0.40 V differential (own row) | >= 55 dB | 56.72 | 57.90 | 56.23 | schematic | ota_swing |
+| DAC path time constant on p2 (own row) | <= 1.7 ns | 1.315 | 1.634 | 0.981 | schematic | settling |
+| First integrator's closed-loop time constant (own row) | <= 1.7 ns | 1.186 | 1.667 | 0.862 | schematic | settling |
+| Comparator resolve time, 0.1 mV, worse sign (own row) | <= 7.1 ns | 3.368 | 4.172 | 2.736 | schematic | comparator |
+| Full-scale error after trim, 10 samples | +-0.5 % FS | -0.089 to -0.073 | | | schematic | trim |
+| Full-scale error before trim, 10 samples | reported | -0.089 to -0.073 | | | schematic | trim |
+| Trim codes left spare, 10 samples | >= 2 (stretch) | 7 | | | schematic | trim |
+| Comparator offset sigma, 2 draws of 10 | <= 4 mV (stretch) | 6.145, 4.975, missed | | | schematic | comparator_offset |
+| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.1651 to 0.2968 | | | schematic | dnl, outside CI, commit e174f4c |
 
-The tone figure was 65.50 dB in the earlier CI run of commit daae13d, before the comparators' reset level moved from vcm to vcmi. The ideal loop scored by the same estimator, bin, phase and injected noise has a standard deviation of 1.84 dB over noise seeds, and the cause of the 3 dB step is not isolated yet. The OTA rows are met on the schematic, while the specification states them on the extracted OTA, which is not drawn yet. The model rows, the DNL row in CI and the controller's bench and flow are open in signoff/pending. The DNL figures were recorded outside CI before the comparators' reset level moved from vcm to vcmi, and are not measured again yet. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step. About -0.065 % FS of that error comes from the bench's 1 ohm reference source resistances.
+The dnl row is not in CI (signoff/pending): its ten samples were run outside CI on commit e174f4c, before the DAC's mid-level switches were widened, by `signoff sim benches/dnl.toml dnl --corner tt --samples 10` (Comparator offset: a current-limited tail); it has not been run with the wider switches. The a1 row of the first integrator's configuration misses at ss_cold and is listed with its attempt. The tone figure is one 512-clock record: records of the same circuit at another solver setting read 58.81 dB on the previous commit, so the design's margin against 60 dB is not established (signoff/pending, tone_spread). The comparator bench prints the shift of the shared bus for comparators 0 and 14, +12.50 and -12.75 mV at tt, inward. The trim search keeps code 8 in every sample, because the untrimmed error is already within half a trim step.
 
-The power splits into 1.44 mW from VDDA, 0.23 mW from VDDD, 0.14 mW from VREFP, 0.06 mW sunk by VREFN, 0.007 mW from VCM and 0.023 mW for the controller's gate netlist, simulated as transistors over 32 clocks of the recorded comparator codes.
+The power splits into 1.427 mW from VDDA, 0.250 mW from VDDD, 0.139 mW from VREFP, 0.057 mW sunk by VREFN, 0.008 mW from VCM and 0.027 mW for the controller's gate netlist, simulated as transistors over 32 clocks of the recorded comparator codes.
 
 ### 3.1 Simulation cost
 
-The tone bench prints the cost of the whole circuit's transient at tt. In the CI run above it took 9.06 s of CPU a clock at 452 time points a clock (rejected time points included), against a target of 4 s a clock; the same record took 6.47 s a clock in the clean-clone run of commit 36d2315, so the machine's speed moved it by 40 %. The whole circuit holds 827 MOS (435 of them in the comparators) and 51 rppd resistors. Its records run trapezoidal at reltol 1e-3 with the KLU solver; the block benches keep gear at reltol 1e-4. ngspice sets the truncation tolerance trtol to 1 in place of 7 once any XSPICE instance is in the deck, which the controller's d_cosim and bridges are, and that doubles the time points (332 against 153 accepted a clock at tt in 28-clock records). The option xtrtol restores it, but at trtol 7 every full-length record tried stopped on a timestep collapse at the test mux's secondary ESD diodes, under trapezoidal and gear integration, so the records stay at trtol 1. signoff starts the dc runs ahead of the tone record, because their rows come first in the specification. The findings and the attempts are in doc/notes/whole_cpu.md. The cost targets are not met yet and stand in signoff/pending.
+The same CI run took 52.8 minutes of wall time and 166 CPU-minutes of user time on 8 cores, against targets of 60 minutes and 240 CPU-minutes. The tone bench prints the cost of the whole circuit's transient at tt: 4.47 s of CPU a clock at 287 time points a clock (rejected points included), against a target of 4 s a clock, with up to eight simulations sharing the machine. The whole circuit holds 827 MOS and 51 rppd resistors. Analysis times of the longest records in that run: the tone 2424 s, the nine dc records 421 to 702 s each, power 287 s. The 4 s a clock target is missed in this run. For its first 10 minutes two DNL simulations outside CI shared the machine. The clean-clone run before it, of commit 1fb07c6 with the DNL record in CI at a 400 ps step, ended SIGNOFF FAIL after 55.4 minutes and 253 CPU-minutes, because six of the ten DNL samples stopped (Quantizer DNL record).
+
+What brought the cost down from 121 minutes and 394 CPU-minutes (clean clone of commit 346b06b):
+- ngspice sets the truncation tolerance trtol to 1 once an XSPICE instance is in the deck (the controller's d_cosim and bridges), which doubled the time points. The whole-circuit records now set xtrtol 7, trapezoidal at reltol 1e-3 with KLU, with a largest step of 200 ps: longer steps crossed the comparators' latch edge and stopped on a timestep collapse (289 against 452 time points a clock in the tone record).
+- The start-up records are as long as their row needs and run trapezoidal at reltol 1e-3 (about a quarter of their CPU at gear, the same figure within 1e-5 us).
+- The DNL record stays outside CI: at a 400 ps step, which would have made its ten samples cost about 2 CPU-hours, six of ten samples stopped on a timestep collapse at vrefp once the DAC's switches were widened (Quantizer DNL record).
+
+Each changed solver setting was compared on one record with the earlier setting (doc/notes/whole_cpu.md, doc/notes/startup_operating_point.md, doc/notes/dnl_record_cost.md). The dc and start-up figures agree; the tone figure does not agree within the estimate's spread, in either direction (The solver gap changes sign), and that stays open.
 
 The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `benches/plot_tone.py` from the record of that run).
 

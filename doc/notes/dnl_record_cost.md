@@ -26,7 +26,7 @@ All ten samples were then run at the new setting (`signoff sim benches/dnl.toml 
 
 At about 15 minutes of a core a sample, the ten samples cost about 2.5 hours of CPU, more than half of CI's budget of 240 CPU-minutes, so the bench stays outside CI.
 
-## A 400 ps largest step, and the record in CI
+## A 400 ps largest step, and why the record left CI again
 
 With the current-limited comparator tail the ten samples read 0.1651 to 0.2968 LSB at a 200 ps largest step, about 17 min of a core a sample on a loaded machine (Comparator offset: a current-limited tail). Two copies of the deck with a larger step were run side by side on worktrees of commit e174f4c (`signoff sim benches/dnl.toml dnl --corner tt --samples 2 -j 2` in each, with a tone record and three start-up records sharing the machine):
 
@@ -36,4 +36,6 @@ With the current-limited comparator tail the ten samples read 0.1651 to 0.2968 L
 | 400 ps | 0.2903 LSB | 0.1727 LSB | 11.8 min, 23.5 CPU-min for both |
 | 1 ns | stopped | stopped | "Timestep too small" at vrefp at 1.334 us |
 
-Sample 1 moves by one hit in a code (0.0625 LSB at 16 hits a code), the resolution of the histogram, and sample 2 by less. At about 12 min of a core a sample the ten samples cost about 2 hours of CPU, so the bench moved into the configuration of CI (`signoff/modulator.toml`) at 400 ps, and the separate configuration and `make dnl` went. The figures of the row and the cost in CI are those of the CI run in the README, section 3.
+Sample 1 moves by one hit in a code (0.0625 LSB at 16 hits a code), the resolution of the histogram, and sample 2 by less. At about 12 min of a core a sample the ten samples would cost about 2 hours of CPU, so the bench moved into the configuration of CI (`signoff/modulator.toml`) at 400 ps, in the same commit (1fb07c6) that widened the DAC's switches of taps 8 to 26 from 40u to 80u for the settling rows (Settling on p2, section 6).
+
+Failure: in the clean-clone CI run of commit 1fb07c6, 6 of the 10 samples stopped on "Timestep too small" at node vrefp, between 1.02 and 7.05 us, and the other four read 0.2903, 0.2670, 0.3032 and 0.2202 LSB (samples 1, 5, 9 and 10). That run took 253 CPU-minutes with the six records cut short, past the budget of 240. Cause: the 400 ps step had been tried only with the 40u switches; the wider switches put twice the gate and junction charge onto the ladder at each DAC transition, and the record's steps across those edges collapse at vrefp, as they did at 1 ns with the narrower switches. Fix: the record returns to a 200 ps largest step and to its own configuration outside CI (`make dnl`, benches/dnl.toml), and the row stays in signoff/pending. A cheaper DNL record (fewer hits a code with a finer ramp step, or a threshold search in place of the histogram) is the way into CI that is left.

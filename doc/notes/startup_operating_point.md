@@ -17,3 +17,5 @@ The bench then moved from the block benches' gear at reltol 1e-4 to trapezoidal 
 | ff_hot | 0.116443 us (earlier run) | 0.11645 us | 157 s |
 
 The figures agree within 1e-5 us at each corner, and the bench costs about a quarter of its CPU at tt.
+
+In the clean-clone CI run of commit 1fb07c6, which also widened the first integrator's top-plate switches and the DAC's mid-level switches, the figures read 0.179031, 0.241772 and 0.116471 us at tt, ss_cold and ff_hot. The rise at tt (0.148 to 0.179 us) came with that circuit change and is not isolated; every figure stays far inside the 10 us of the row.

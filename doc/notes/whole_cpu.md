@@ -137,3 +137,16 @@ The same setting with the OTA and CMFB from their extracted layouts (layout keys
 ## Order of the runs
 
 `signoff run` starts the runs in the order of the rows that use their benches, and the included limits come first. The locked dc rows stand before the tone row, so the nine dc runs take the first slots and the tone record starts only when one of them ends, about 20 minutes into CI. The bench order in the configuration does not change this.
+
+## The solver gap changes sign
+
+The tone record of commit e174f4c (current-limited comparator tail) was run again at the earlier setting, trapezoidal at trtol 1 with a 1 ns largest step (`signoff sim signoff/modulator.toml tone --corner tt` on a worktree of that commit with the setting, sharing the machine with other simulations and, for its last 25 minutes, with a CI run). It read 58.81 dB at 452 time points and 8.3 s of CPU a clock, against 65.24 dB at trtol 7 with a 200 ps step on the same commit (Comparator offset: a current-limited tail). The clean-clone CI run of commit 1fb07c6, with the wider top-plate and DAC switches, read 65.66 dB at trtol 7.
+
+| Record | Setting | SNDR | Bins 2 to 9 | Bins 10 to 16 | Bin 15 (third harmonic) |
+|---|---|---|---|---|---|
+| commit 73fe353 | trtol 7, 200 ps | 60.40 dB | -73.3 dBc | -62.0 dBc | -67 dBc |
+| commit 73fe353 | trtol 1, 1 ns | 64.59 dB | -74.7 dBc | -66.4 dBc | -85 dBc |
+| commit e174f4c | trtol 1, 1 ns | 58.81 dB | -72.2 dBc | -60.4 dBc | -65.3 dBc |
+| commit 1fb07c6, CI | trtol 7, 200 ps | 65.66 dB | -76.0 dBc | -67.8 dBc | -91.9 dBc |
+
+The sums leave out the tone's bins and are taken from the Hann-windowed spectrum of the 512 recorded codes (a script run by hand on the records, not a project file). On the earlier circuit the lower reading came at trtol 7, on the later one at trtol 1, so the gap does not follow the setting. Each low reading carries a third harmonic near -66 dBc and about 6 dB more noise in the upper half of the band, while each high reading has no harmonic above the noise. That points to two behaviours of the loop that a record falls into depending on its trajectory, rather than to the truncation error of one setting, but the cause is not isolated. The tone figure of one 512-clock record therefore moves by up to about 7 dB between records, more than the 1.84 dB of the ideal loop, and a reading of 58.81 dB lies below the row's 60 dB.
