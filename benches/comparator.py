@@ -355,6 +355,8 @@ def resolve(folder, vddd, vrefp, vrefn, vcm):
 
 
 def shift(folder, vddd, vrefp, vrefn, vcm):
+    """Threshold shift of comparators 0 and 14 on the shared bus, in V."""
+    shifts = {}
     log = run(folder, "comparator_bus", bus_deck(vddd, vrefp, vrefn, vcm))
     records = parse_decisions(log, BUS_CLOCKS)
     time, wave = waves(folder / "bus_waves.txt", ["clk", "latch", "tap1", "tap29"])
@@ -366,9 +368,12 @@ def shift(folder, vddd, vrefp, vrefn, vcm):
         print(f"threshold_mv_c{comparator} = {threshold * 1e3:.3f}")
         print(f"search bracket of comparator {comparator}: {width * 1e3:.3f} mV")
         print(f"bus_shift_mv_c{comparator} = {value * 1e3:.3f}")
+        shifts[comparator] = value
+    return shifts
 
 
 def offset(folder, vddd, vrefp, vrefn, vcm):
+    """Input-referred offsets of the array's comparators in this mismatch sample, in V."""
     if not os.environ.get("SIGNOFF_SEED"):
         sys.exit("comparator offset: this run has no mismatch sample (SIGNOFF_SEED is empty)")
     log = run(folder, "comparator_offset", offset_deck(vddd, vrefp, vrefn, vcm))
@@ -379,6 +384,7 @@ def offset(folder, vddd, vrefp, vrefn, vcm):
         print(f"offset of comparator {k}: {value * 1e3:+.3f} mV (bracket {width * 1e3:.3f} mV)")
     print(f"offset_mean_mv = {np.mean(values) * 1e3:.3f}")
     print(f"offset_sigma_mv = {offset_sigma(values) * 1e3:.3f}")
+    return values
 
 
 def main():

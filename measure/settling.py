@@ -144,3 +144,24 @@ def record_time_constants(path, after, phases, margin):
              tail_time_constant(time, bottom, start, end - margin),
              tail_time_constant(time, output, start, end - margin))
             for start, end in windows]
+
+
+# ----------------------------------------------------------------------------
+# Settling record of the first integrator
+# ----------------------------------------------------------------------------
+
+PERIOD       = 31.25e-9
+FIRST_CLOCK  = 3
+P2_PHASES    = 6
+
+# p2 falls 0.3 ns before p2d and kicks both plates, so the fit stops 1 ns early
+FIT_MARGIN   = 1e-9
+
+
+def p2_time_constants(path):
+    """(start, DAC tau, OTA tau) of the six p2d phases of clocks 3 to 8.
+
+    p2 of clock n starts at (n + 1) periods.
+    """
+    return record_time_constants(path, after=(FIRST_CLOCK + 0.75) * PERIOD,
+                                 phases=P2_PHASES, margin=FIT_MARGIN)

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# model.py : SNDR of the real-number model with this corner's blocks
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import blocks, model
+
+SEED = 1
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    started = time.time()
+
+    # a mismatch sample adds the comparators' offsets
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    values = blocks.parameters(folder / "blocks",
+                               blocks.MISMATCH_BLOCKS if sample else blocks.ALL_BLOCKS)
+    model.write_parameters(folder / "parameters.txt", values,
+                           f"model parameters from block runs at {os.environ['SIGNOFF_CORNER']}")
+    for name in ("tau_dac_ns", "tau_ota_ns", "slew_v_per_ns", "noise1_uv", "noise2_uv",
+                 "trim_step", "shift0", "shift14"):
+        print(f"parameter {name}: {values[name]:.6g}")
+    gains = [values[f"gain_db{k}"] for k in range(int(values["gain_points"]))]
+    print(f"parameter gain_db: {min(gains):.2f} to {max(gains):.2f} over the swing")
+
+    result = model.tone(folder / "model", values, seed=SEED)
+    print(f"x1_peak_v = {result['x1_peak']:.4f}")
+    print(f"x2_peak_v = {result['x2_peak']:.4f}")
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    print(f"model bench: {time.time() - started:.0f} s wall")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,304 @@
+=======================================================
+dubquant_test_modulator: second-order sigma-delta modulator
+=======================================================
+
+1 Description
+=============
+
+dubquant_test_modulator is a second-order switched-capacitor sigma-delta
+modulator on IHP SG13G2 (sg13_lv devices). It samples at 32 MHz with an
+oversampling ratio of 16, so its signal band is 1 MHz. It runs from 1.14 to
+1.32 V over -40 to 85 C. The quantizer and the feedback DAC form a 4-bit
+flash A/D/A built on one rppd ladder of 30 units. Its odd taps are the 15
+comparator thresholds and its even taps are the 16 feedback levels, so a tap
+error moves a threshold and its level together. The reference and the clock
+come from outside the IP.
+
+Both integrators use a folded-cascode OTA with a PMOS input pair, gain-boosted
+cascodes and a switched-capacitor common-mode feedback. The first integrator
+has Cs1 = 1 pF and Ci1 = 2 pF (a1 = 0.5), the second Cs2 = 0.2 pF and
+Ci2 = 0.1 pF (c = 2). The loop is
+
+    X1[n+1] = X1[n] + a1 (U[n] - V[n])
+    X2[n+1] = X2[n] + c (X1[n] - V[n])
+    V[n]    = Q(X2[n])
+
+so the noise transfer is (1 - z^-1)^2. Full scale is
+FS = (30/31)(VREFP - VREFN) = 0.4839 V at the nominal references, and code k
+stands for (2k/15 - 1) FS.
+
+A small SystemVerilog controller resets the integrators, sequences test mode,
+decodes the trim and test mux selects and registers the output code.
+
+2 Pins
+======
+
+The IP has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VDDD
+     - supply
+     - analog and digital supplies, 1.14 to 1.32 V
+   * - VSS
+     - ground
+     - one ground for both supplies
+   * - VREFP, VREFN
+     - input
+     - ladder reference, 0.85 V and 0.35 V
+   * - VCM
+     - input
+     - common-mode reference, 0.60 V
+   * - VINP, VINN
+     - input
+     - differential input about VCM (section 4.3 gives the range verified so far)
+   * - CLK
+     - input
+     - 32 MHz clock, 50 % duty
+   * - RST_N
+     - input
+     - asynchronous reset, active low
+   * - TEST_EN
+     - input
+     - test mode: loop open, quantizer fed from VINP and VINN
+   * - TEST_SEL[4:0]
+     - input
+     - test mux channel: 0 off, 1 to 4 X1P X1N X2P X2N, 5 to 20 levels 0 to 15, 21 to 31 off
+   * - TRIM[3:0]
+     - input
+     - full-scale trim, mid code 8, about 0.38 % FS a step, code 0 the widest span
+   * - DOUT[3:0]
+     - output
+     - output code, binary, registered on the falling CLK edge
+   * - ATEST
+     - analog output
+     - test pin behind the test mux, a series rppd and secondary ESD diodes
+
+3 Operation
+===========
+
+3.1 Reset
+---------
+
+RST_N low clears the controller at once and holds both integrators in reset
+(int_reset asserted). DOUT reads 0 while RST_N is low. After RST_N rises,
+int_reset stays asserted for 8 rising CLK edges and is then released, and the
+loop starts from zero charge on Ci1 and Ci2. The first output codes after the
+release carry the loop's start-up transient, so the benches discard 16 codes
+before any measurement.
+
+3.2 Conversion
+--------------
+
+Each CLK period has two non-overlapping phases made by the clock generator.
+The integrators sample on p1 and integrate on p2, and the comparators latch
+on p1, 4.0, 5.6 and 3.0 ns after CLK rises at tt, ss_cold and ff_hot (the
+comparator bench's latch_delay_ns). The thermometer code of the 15
+comparators is counted to a binary code, so a single bubble moves the code
+by at most one. DOUT is registered on the falling CLK edge and holds the code
+of the latch edge before it. The decimation filter is outside the IP; the
+figures below use a sinc-squared average over 64 clocks for DC and a
+Hann-windowed FFT for the tone.
+
+3.3 Test mode
+-------------
+
+TEST_EN high opens the loop. The quantizer is then fed from VINP and VINN,
+and the integrators are held in reset for as long as TEST_EN is high. A
+production tester ramps the input and records a code histogram of the flash
+A/D/A. When TEST_EN falls, int_reset stays asserted for 8 more rising CLK
+edges before the loop runs again.
+
+3.4 Trim procedure
+------------------
+
+The full-scale trim moves the span of the ladder. TRIM code k places k
+segments of Ru/8 below tap 0, so code 0 gives the widest span and code 15
+the narrowest. The tester reads the top level (TEST_SEL 20, tap 30) and the
+bottom level (TEST_SEL 5, tap 0) at ATEST for each code, computes the
+full-scale error V(tap 30) - V(tap 0) against FS, and keeps the code with the
+smallest error (the code nearer to 8 on a tie). The trim bench runs exactly
+this search (section 4).
+
+4 Electrical characteristics
+============================
+
+4.1 Conditions
+--------------
+
+The three corners are tt (typical MOS, resistors and capacitors, 1.20 V,
+27 C), ss_cold (slow MOS, worst-case passives, 1.14 V, -40 C) and ff_hot
+(fast MOS, best-case passives, 1.32 V, 85 C). VREFP, VREFN and VCM are 0.85,
+0.35 and 0.60 V at every corner. Every figure names its source:
+
+- schematic: the leaf cells from xschem with junction areas and estimated wire
+  loads, and the hand-written levels above them.
+- extracted: the OTA and CMFB drawn in Magic and extracted with capacitances
+  only, in the first integrator's configuration.
+- model: the real-number model (section 5) with block parameters simulated
+  on the schematic at the same corner.
+
+The thermal noise that the whole-circuit benches inject is an estimate from
+.noise of integrator 1 (about 168 uV rms a sample, differential, at tt), not
+a transient noise simulation. The same holds for the model's noise, which is
+drawn from a seeded Gaussian with the .noise estimate of each integrator.
+
+4.2 Figures
+-----------
+
+.. include:: characteristics.rst
+
+4.3 Figures that move from record to record
+-------------------------------------------
+
+One tone record's SNDR moves with every change of the circuit, the solver or
+the noise seed, so the tone rows above are one record each and not the
+figure of the design. The spread of the estimate is given below.
+
+The first table gives the model's SNDR at tt over 20 tone bins and phases,
+each with its own noise seed (benches/model_estimator.py on the block
+parameters of model/parameters_tt.txt, 8192 clocks a record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Records
+     - Mean
+     - Standard deviation
+     - Least
+     - Greatest
+   * - 20
+     - 65.39 dB
+     - 0.48 dB
+     - 64.78 dB
+     - 66.55 dB
+
+The model's SNDR over ten mismatch samples of the ladder and the comparators
+at each corner is given in section 5.3.
+
+The input range is verified so far to +-0.5 FS on transistors (the dc rows)
+and to -6 dBFS for the tone. The model holds the OTA's gain flat beyond the
++-0.40 V differential that the ota_swing bench simulates, and it has no
+output limit, so its figures at larger inputs are not figures of the
+circuit. The plots mark those points.
+
+5 Real-number model
+===================
+
+5.1 Structure
+-------------
+
+The model is real-number SystemVerilog in model/, one block a file, run in
+Icarus. Its controller is the RTL itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - File
+     - Contents
+   * - integrator.sv
+     - charge transfer on the falling CLK edge with the OTA's input error from
+       its DC gain over the output swing, and the residue of two-pole
+       settling (DAC path and closed loop) or slewing at the end of p2
+   * - quantizer.sv
+     - the ladder's 31 taps and their trim, and the 15 comparators with their
+       threshold shifts, latched 4 ns after CLK rises
+   * - dac.sv
+     - one ladder level a side from the count of ones
+   * - modulator_model.sv
+     - the loop, the controller, the thermal noise of both integrators and
+       the test mux
+   * - parameters.svh
+     - the reader of the parameter file, which stops the run on a missing
+       file, a missing or repeated name or an unparsed line
+
+5.2 Block parameters
+--------------------
+
+The model bench runs the block simulations below at the corner being judged,
+through the same kit header and cell netlists as every other bench, and then
+the model (measure/blocks.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameter
+     - Block run
+     - tt (model/parameters_tt.txt)
+   * - 31 ladder taps, trim step a code
+     - operating points of the ladder at trim codes 8 and 9
+     - tap 0 0.3660 V, tap 30 0.8496 V, -0.378 % a code
+   * - OTA DC gain over the swing
+     - ota_swing deck, 11 levels from -0.40 to +0.40 V, real CMFB
+     - 66.21 dB at 0 V, 56.72 dB at +-0.40 V
+   * - DAC path and closed-loop time constants
+     - settling deck, p2 of clocks 3 to 8
+     - 1.315 and 1.186 ns
+   * - slew rate
+     - operating point of the OTA with its outputs held and its input
+       overdriven, current into 0.7 pF a side
+     - 0.352 V/ns differential
+   * - input-referred noise a sample
+     - .noise of each integrator in its sampling phase (kT/C of Cs, both
+       sides and phases, 1.5 for the OTA)
+     - 168.5 uV and 371.5 uV
+   * - threshold shifts
+     - bus deck, bisection of comparators 0 and 14 on the shared bus, the
+       others interpolated
+     - +12.50 and -12.75 mV
+   * - comparator offsets, mismatch samples only
+     - offset deck of 10 comparators in that sample, 13 offsets drawn from
+       its sigma with the sample's seed
+     - none at the nominal corner
+
+The dc benches run only the ladder, the OTA's gain curve and the noise for
+their model figure, because settling and the threshold shifts do not move
+the loop's mean.
+
+5.3 Mismatch samples
+--------------------
+
+`make model-spread` runs the model bench over ten mismatch samples at each
+corner, outside CI. Its results are in doc/notes/model_spread.md.
+
+6 Layout
+========
+
+The first integrator's core (OTA, CMFB, switches, Cs1 and Ci1) is drawn in
+Magic by one Tcl script a cell, with a common-centroid input pair and
+interdigitated unit capacitors with dummies. The other blocks are not drawn.
+
+.. image:: integrator1_layout.png
+   :alt: layout of the first integrator core
+
+7 Plots
+=======
+
+The output spectrum of the -6 dBFS tone, from the model at tt with the block
+parameters of model/parameters_tt.txt (`make tone`, benches/model_tone.py):
+
+.. image:: model_spectrum.png
+   :alt: model output spectrum at tt
+
+The output spectrum of the -6 dBFS tone on transistors, 512 clocks at tt
+(benches/plot_tone.py on the tone record of the CI run named in section 4.2):
+
+.. image:: tone_spectrum.png
+   :alt: transistor output spectrum at tt
+
+SNDR against input level and the DC transfer error, from the model at tt
+(benches/plot_model.py on model/parameters_tt.txt). Open points drive X2
+beyond the OTA's simulated gain curve.
+
+.. image:: sndr_level.png
+   :alt: SNDR against input level, model
+
+.. image:: dc_transfer.png
+   :alt: DC transfer error, model

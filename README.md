@@ -105,15 +105,24 @@ The spectrum of the tone record is shown below (doc/tone_spectrum.png, made by `
 
 Two commands do all the set-up on a fresh machine with the kit and the EDA
 tools of this project's machine image (ngspice 45 with d_cosim and Icarus,
-xschem, Magic, Icarus Verilog, Yosys). The first builds everything from source and
-runs the main job, the whole modulator converting the -6 dBFS tone at tt,
-and writes its spectrum to build/tone_spectrum.png. The second runs the tests
-of the measurement scripts.
+xschem, Magic, Icarus Verilog, Yosys, OpenROAD). The first runs the main job:
+the real-number model converts the -6 dBFS tone at tt, with the block
+parameters simulated at tt, in about 10 s, and writes its spectrum to
+build/model_tone.png. The second runs the tests of the model and the
+measurement scripts.
 
 ```
 make tone
 make test
 ```
+
+The model's block parameters at tt are in model/parameters_tt.txt, which
+`make model-parameters` writes from the block runs of the model bench (about
+3 minutes of one core). The same tone on transistors, 542 clocks of the whole
+circuit at tt, is `make tone-transistors`; it takes about 40 minutes of one
+core and writes build/tone_spectrum.png. `make model-spread` runs the model
+over ten mismatch samples at every corner and the estimator over 20 tone
+bins and phases, outside CI (about 2 CPU-hours).
 
 Sign-off needs the command `signoff`, which this project does not contain.
 `signoff run signoff/modulator.toml` runs every bench at every corner of the
@@ -135,9 +144,10 @@ The table below lists where each part lives.
 | spice/ | hand-written levels: integrators, quantizer, core, top, the controller's d_cosim wrapper |
 | layout/ | Magic Tcl scripts of the drawn first integrator core (ota, cmfb, the Cs1 and Ci1 array, integrator1) |
 | rtl/control.sv | the controller |
+| model/ | real-number SystemVerilog model (integrator, quantizer with the ladder, DAC, top) and the block parameters at tt |
 | flow/ | Yosys synthesis of the controller onto the kit's standard cells, and its SPICE writer |
 | benches/ | ngspice decks and command benches |
-| measure/ | measurement scripts (codes, sinc-squared mean, SNDR, DNL, trim search, power) |
+| measure/ | measurement scripts (codes, sinc-squared mean, SNDR, DNL, trim search, power), the model's block runs and its runs |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
 | signoff/ | sign-off configurations (modulator.toml for the whole, integrator1.toml for the drawn core), the locked limits and the pending list |
-| doc/ | design review record and design notes |
+| doc/ | datasheet, design review record and design notes |
