@@ -107,11 +107,13 @@ model-parameters: all $(DEPS_STAMP)
 # model SNDR over ten mismatch samples at each corner, and the estimator's
 # spread over 20 tone bins and phases, outside CI (about 2 CPU-hours)
 model-spread: all $(DEPS_STAMP)
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) model --corner $$corner --samples 10 || exit 1; \
+	failed=0; for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 10 || failed=1; \
 	    rm -rf $(BUILD)/model_spread/$$corner; mkdir -p $(BUILD)/model_spread; \
-	    cp -r $(BUILD)/signoff/modulator.sim.model/spec $(BUILD)/model_spread/$$corner; done
-	$(PYTHON) benches/model_estimator.py $(MODEL_TT)
+	    cp -r $(BUILD)/signoff/modulator.sim.model/spec $(BUILD)/model_spread/$$corner; done; \
+	$(PYTHON) benches/model_estimator.py $(MODEL_TT) || failed=1; \
+	$(PYTHON) benches/plot_dnl.py $(BUILD)/model_spread/tt/model $(BUILD)/model_dnl.png || failed=1; \
+	exit $$failed
 
 test: $(DEPS_STAMP)
 	$(PYTHON) -m pytest -q

@@ -150,6 +150,10 @@ rholdg  holdgs  holdg   50
   let pm_deg  = -999
   let phase   = 180 / pi * cph(v(outp) - v(outn))
   let mag     = vdb(outp, outn)
+  let hertz   = real(frequency)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ota_ac_bode.txt hertz mag phase
   meas ac gain_db find mag at=1k
   meas ac ugf_hz  when mag=0
   if ugf_hz > 0

@@ -251,10 +251,11 @@ the model (measure/blocks.py).
      - 168.5 uV and 371.5 uV
    * - threshold shifts
      - bus deck, bisection of comparators 0 and 14 on the shared bus, the
-       others interpolated
+       others interpolated; on the corner's nominal models in a mismatch
+       sample, so it holds the systematic part only
      - +12.50 and -12.75 mV
    * - comparator offsets, mismatch samples only
-     - offset deck of 10 comparators in that sample, 13 offsets drawn from
+     - offset deck of 10 comparators in that sample, 15 offsets drawn from
        its sigma with the sample's seed
      - none at the nominal corner
 

@@ -241,3 +241,134 @@ R9 by the settling bench (doc/notes/settling.md).
        left the rows missed at ss_cold (Settling on p2, section 6).
      - The rows dac_tau and ota_closed_loop_tau of the project's
        configuration, every corner.
+
+4 Review of the model and the controller
+========================================
+
+The real-number model was run against an independent numpy loop
+(tests/test_model.py), the controller's self-checking bench and the block
+runs of the model bench at tt, and the controller's two planted faults were
+applied to copies. M1 to M4 are the faults of the model's first cut
+(doc/notes/model_first_cut.md); M5 is a decision on the controller that the
+bench made visible.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's parameter reader scanned name, sign and value only, so a
+       line with trailing text (``tau_dac_ns = 0.02 ns``) was read as 0.02
+       and the run went on.
+     - moderate
+     - The reader asks for a fourth field and stops the run when it finds
+       one.
+     - The garbled-file cases of tests/test_model.py.
+   * - M2
+     - The ideal parameters widened the ladder's span with the trim code
+       (+0.4 % a code), the reverse of the ladder, where code 0 is the
+       widest span.
+     - moderate
+     - The ideal step is -0.4 % a code; the block runs take the step from
+       the ladder's operating points at codes 8 and 9 (-0.378 % at tt).
+     - The model's trim cases of tests/test_model.py and the ladder block
+       run of the model bench.
+   * - M3
+     - The model refused ladder taps that do not ascend, so a ladder wired
+       wrong ended in a crashed bench rather than a missed row.
+     - serious
+     - Only the gain curve's levels must ascend; taps are taken as
+       simulated.
+     - The planted fault ladder_taps_swapped (taps 14 and 16 swapped):
+       27.5 dB at tt against 65.8 dB, caught by the sndr row.
+   * - M4
+     - The model's integrators have no output limit, and the OTA's gain
+       curve is held flat beyond +-0.40 V, so the model's figures stand only
+       while X1 and X2 stay inside the simulated curve.
+     - moderate
+     - None yet. The model bench prints the integrators' peaks
+       (x1_peak_v, x2_peak_v) with the SNDR, and the plots of the datasheet
+       mark the inputs whose peaks leave the curve. The input range that
+       keeps them inside it is open (review of the drawn core, S3).
+     - x1_peak_v and x2_peak_v of the model bench at every corner.
+   * - M5
+     - The test mux code is five bits wide and the mux has 21 channels, so
+       codes 21 to 31 had no stated output.
+     - minor
+     - Codes 21 to 31 select channel 0 (ATEST held off), stated in the
+       datasheet's test-mode section.
+     - The controller's self-checking bench (logic_bench), which sets an
+       unused code while running.
+
+5 Review of the drawn core
+==========================
+
+Commit a495c2a was read as netlists, decks and the logs and waveforms of one
+clean-clone CI run, and the tone record at tt was run with six more noise
+seeds. S1 is mended; S2 to S5 stand open here, each with the step that will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - a1 at ss_cold read 0.4912 against 0.495 on the extracted core. The
+       bench divided the output step by the pin difference read on p1's
+       falling edge, which carries the edge's kick (40.31 mV for an applied
+       40.00 mV), its window held transfers 4 to 7 after the reset's
+       release, and its output ramped to where the OTA's finite gain leaks
+       charge.
+     - serious
+     - The bench divides by the applied difference, reads transfers 16 to
+       20 and 34 to 38 after the release, and flips its input so that both
+       windows are centred on zero output (a1 bench: the edge kick, the
+       reset residue and the OTA's leak): 0.4977 at ss_cold.
+     - The row a1 of the first integrator's configuration at every corner,
+       extracted. No bench test with a known step is built.
+   * - S2
+     - int_reset shorts each Ci, so during reset the OTA's inputs sit at the
+       output common mode and the PMOS pair nearly turns off at ss_cold;
+       the first transfers after a reset come out short.
+     - moderate
+     - Not built yet: clear only the differential charge (sumn to sump,
+       outp to outn) in both integrators and redraw the core's reset
+       switches.
+     - Open (signoff/pending, int_reset_cm).
+   * - S3
+     - No bench applies more than 0.5 FS while the pins promise +-FS; in the
+       loop's equations 0.8 FS drives X2 to about 0.48 V differential and
+       1.0 FS diverges.
+     - moderate
+     - Not built yet: the verified range from the model at each corner and
+       dc rows at its edge. The datasheet states the range verified so far
+       (+-0.5 FS on transistors).
+     - Open.
+   * - S4
+     - The tone row's one record (65.66 dB) is the highest of seven noise
+       seeds at tt (mean 63.55 dB, standard deviation 1.60 dB).
+     - serious
+     - Partly: the datasheet quotes the model's mean and spread over 20
+       bins and phases and over ten mismatch samples a corner. The
+       transistor record over 8 seeds and the model fed the same noise are
+       not built yet.
+     - Open (signoff/pending, tone_spread).
+   * - S5
+     - The whole circuit is not simulated on the drawn core, and the dnl row
+       is outside CI. The README gave the comparators' latch as 3 ns after
+       p1 rises.
+     - serious
+     - The latch figures are those of the comparator bench (4.00, 5.55 and
+       2.97 ns after CLK rises at tt, ss_cold and ff_hot). The rest is not
+       built yet.
+     - Open (signoff/pending, whole_extracted and the dnl row).

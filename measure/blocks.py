@@ -161,27 +161,53 @@ def levels():
     return corner("vddd"), corner("vrefp"), corner("vrefn"), corner("vcm")
 
 
+def nominal_header(text):
+    """The kit header of a mismatch sample with its lib sections made nominal.
+
+    Every '<section>_mismatch' of the corner's model libraries becomes
+    '<section>', so the corner, temperature and levels stay those of the run.
+    """
+    lines = text.splitlines()
+    changed = [re.sub(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", r"\1", line, flags=re.IGNORECASE)
+               for line in lines]
+    if changed == lines:
+        raise ValueError("the header of a mismatch sample names no mismatch section")
+    return "\n".join(changed) + "\n"
+
+
 def bus_shifts(folder):
-    """Threshold shifts of the 15 comparators, in V.
+    """Systematic threshold shifts of the 15 comparators, in V.
 
     The bus deck measures comparators 0 and 14. The shift follows the
-    threshold, so the others are interpolated between them.
+    threshold, so the others are interpolated between them. In a mismatch
+    sample the deck runs on the corner's nominal models: the shift is the
+    shared bus's systematic part, and each comparator's own offset is drawn
+    by offset_draws. (The deck's second search, about the mirror of
+    comparator 0's trip, is too narrow for two comparators' offsets.)
     """
-    measured = comparator_bench().shift(Path(folder), *levels())
+    folder = Path(folder)
+    saved = os.environ["SIGNOFF_HEADER"]
+    if os.environ.get("SIGNOFF_SEED"):
+        header = folder / "nominal_header.spice"
+        header.write_text(nominal_header(Path(saved).read_text()))
+        os.environ["SIGNOFF_HEADER"] = str(header.resolve())
+    try:
+        measured = comparator_bench().shift(folder, *levels())
+    finally:
+        os.environ["SIGNOFF_HEADER"] = saved
     return list(np.interp(np.arange(15), [0, 14], [measured[0], measured[14]]))
 
 
 def offset_draws(folder, seed):
-    """Offsets of comparators 1 to 13 in a mismatch sample, in V.
+    """Offsets of the 15 comparators in a mismatch sample, in V.
 
     The offset deck measures ten comparators of this sample on a shared bus.
-    The thirteen offsets are drawn, with the sample's seed, from a normal
-    distribution of the sigma measured there. Comparators 0 and 14 carry
-    their own mismatch in the bus deck's shifts.
+    The fifteen offsets are drawn, with the sample's seed, from a normal
+    distribution of the sigma measured there.
     """
     measured = comparator_bench().offset(Path(folder), *levels())
     sigma = float(np.std(measured, ddof=1))
-    return list(np.random.default_rng(seed).normal(0.0, sigma, 13))
+    return list(np.random.default_rng(seed).normal(0.0, sigma, 15))
 
 
 # ----------------------------------------------------------------------------
@@ -225,7 +251,7 @@ def parameters(folder, blocks=ALL_BLOCKS):
         seed = os.environ.get("SIGNOFF_SEED")
         if not seed:
             raise ValueError("comparator offsets need a mismatch sample (SIGNOFF_SEED is empty)")
-        for j, value in enumerate(offset_draws(folder, int(seed)), 1):
+        for j, value in enumerate(offset_draws(folder, int(seed))):
             values[f"shift{j}"] += value
 
     model.check_parameters(values)

@@ -69,3 +69,21 @@ def dnl(counts):
 
 def worst_dnl(counts):
     return max(abs(value) for value in dnl(counts))
+
+
+def threshold_dnl(thresholds):
+    """DNL of the inner codes from ascending comparator thresholds, in LSB.
+
+    Code k (1 .. n-1) spans thresholds k-1 to k; the LSB is the mean span,
+    so the end points set the scale. Thresholds out of order give negative
+    spans and fail the check of the caller, not here.
+    """
+    values = [float(x) for x in thresholds]
+    if len(values) < 3:
+        raise ValueError("need at least three thresholds")
+    spans = [b - a for a, b in zip(values, values[1:])]
+    lsb = sum(spans) / len(spans)
+    if lsb <= 0:
+        raise ValueError("thresholds do not ascend from first to last")
+    return [span / lsb - 1.0 for span in spans]
+

@@ -45,3 +45,21 @@ def test_too_few_points_fail():
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         blocks.gain_points("")
+
+
+def test_nominal_header_drops_mismatch_sections_only():
+    text = ("* ss_cold sample 3\n"
+            ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+            ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+            ".lib /kit/cornerDIO.lib dio_ss\n"
+            ".option seed=3\n")
+    lines = blocks.nominal_header(text).splitlines()
+    assert lines[1] == ".lib /kit/cornerMOSlv.lib mos_ss"
+    assert lines[2] == ".lib /kit/cornerRES.lib res_wcs"
+    assert lines[3] == ".lib /kit/cornerDIO.lib dio_ss"
+    assert lines[4] == ".option seed=3"
+
+
+def test_nominal_header_without_mismatch_fails():
+    with pytest.raises(ValueError):
+        blocks.nominal_header("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n")

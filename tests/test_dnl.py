@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.dnl import dnl, histogram, read_table, thermometer_codes, worst_dnl
+from measure.dnl import dnl, histogram, read_table, thermometer_codes, threshold_dnl, worst_dnl
 
 CASES  = Path(__file__).parent / "cases"
 PERIOD = 31.25e-9
@@ -87,3 +87,24 @@ def test_missing_bit_column_fails():
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError):
         histogram([3, 16])
+
+
+def test_threshold_dnl_of_even_thresholds_is_zero():
+    values = threshold_dnl([-0.3 + 0.04 * k for k in range(15)])
+    assert len(values) == 14
+    assert max(abs(v) for v in values) < 1e-12
+
+
+def test_threshold_dnl_of_one_moved_threshold():
+    # threshold 5 moved up by half an LSB: code 5 wider, code 6 narrower
+    levels = [0.04 * k for k in range(15)]
+    levels[5] += 0.02
+    values = threshold_dnl(levels)
+    assert values[4] == pytest.approx(0.5)
+    assert values[5] == pytest.approx(-0.5)
+    assert all(abs(v) < 1e-12 for k, v in enumerate(values) if k not in (4, 5))
+
+
+def test_threshold_dnl_reversed_fails():
+    with pytest.raises(ValueError):
+        threshold_dnl([0.04 * k for k in range(15)][::-1])

@@ -48,7 +48,9 @@ The IP has the pins below.
 After reset the controller holds the integrators in reset (int_reset) for 8
 clocks and then lets the loop run. Each phase of the clock generator drives
 the switches of both integrators and the comparators: the integrators sample
-on p1 and integrate on p2, and the comparators latch 3 ns after p1 rises.
+on p1 and integrate on p2, and the comparators latch 4.00, 5.55 and 2.97 ns
+after CLK rises at tt, ss_cold and ff_hot (comparator bench logs of the
+clean-clone CI run of commit a495c2a, schematic).
 
 ## 3 Results
 

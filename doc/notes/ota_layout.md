@@ -213,7 +213,7 @@ Magic's MIM.e check flags TopMetal1 within 0.6 um of a MIM that it does not cove
 
 ### 9.5 a1 low at ss_cold
 
-a1 reads 0.4915 at ss_cold on the extracted core and 0.4906 on the schematic, against at least 0.495. With the clock period doubled (a scratch copy of the bench at tclk = 62.5 ns, `signoff sim build/scratch/integrator1_slow.toml integrator1 --corner ss_cold --schematic -j 1`) the schematic reads 0.4954. About half of the shortfall at ss_cold is therefore incomplete settling within the 15.6 ns half period, and the rest, also seen at tt (0.4963 on the schematic), is not isolated yet. The fix is open.
+a1 reads 0.4915 at ss_cold on the extracted core and 0.4906 on the schematic, against at least 0.495. With the clock period doubled (a scratch copy of the bench at tclk = 62.5 ns, `signoff sim build/scratch/integrator1_slow.toml integrator1 --corner ss_cold --schematic -j 1`) the schematic reads 0.4954. About half of the shortfall at ss_cold is therefore incomplete settling within the 15.6 ns half period, and the rest, also seen at tt (0.4963 on the schematic), is not isolated yet. The fix is open. Later the shortfall was traced to the bench, not the core: the edge kick on the input pins, the reset's common-mode residue in the window and the OTA's leak at the ramp's output level (a1 bench: the edge kick, the reset residue and the OTA's leak). The mended bench reads 0.4977 at ss_cold on the extracted core.
 
 ### 9.6 Coupling across the capacitors' plates
 
