@@ -267,7 +267,47 @@ the loop's mean.
 --------------------
 
 `make model-spread` runs the model bench over ten mismatch samples at each
-corner, outside CI. Its results are in doc/notes/model_spread.md.
+corner, outside CI. The table gives the model's SNDR for the -6 dBFS tone
+(8192 clocks) over the samples of one such run on commit 8e18699, with the
+nominal figure of each corner beside it (doc/notes/model_spread.md). Every
+figure is the model's, with block parameters simulated on the schematics in
+the corner and sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Samples run
+     - Mean
+     - Standard deviation
+     - Least
+   * - tt
+     - 65.83 dB
+     - 10 of 10
+     - 64.38 dB
+     - 0.68 dB
+     - 63.26 dB
+   * - ss_cold
+     - 66.41 dB
+     - 5 of 10
+     - 64.69 dB
+     - 0.71 dB
+     - 63.82 dB
+   * - ff_hot
+     - 64.24 dB
+     - 10 of 10
+     - 63.04 dB
+     - 1.24 dB
+     - 61.13 dB
+
+Five samples at ss_cold did not run: the operating point of the model
+bench's settling deck fails in them, and the cause is not found. The
+quantizer's DNL in the same samples, from their ladder taps, threshold
+shifts and comparator offsets, is at most 0.380 LSB at tt, 0.229 LSB at
+ss_cold and 0.658 LSB at ff_hot, where the samples' comparator offset sigma
+reaches 9.9 mV. The specification's DNL row is judged at tt on transistors
+(section 4.2).
 
 6 Layout
 ========
@@ -303,3 +343,18 @@ beyond the OTA's simulated gain curve.
 
 .. image:: dc_transfer.png
    :alt: DC transfer error, model
+
+The OTA's open-loop gain and phase into 1 pF at tt, on the OTA extracted
+from the drawn core with its switched-capacitor CMFB (benches/plot_bode.py
+on the ota_ac record of the first integrator's configuration in the CI run
+named in section 4.2):
+
+.. image:: ota_bode.png
+   :alt: OTA open-loop Bode plot, extracted, tt
+
+The quantizer's DNL over the ten mismatch samples at tt, from the model's
+block parameters of each sample (benches/plot_dnl.py on the runs of
+`make model-spread`, section 5.3):
+
+.. image:: model_dnl.png
+   :alt: quantizer DNL, model, ten samples at tt
