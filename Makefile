@@ -15,7 +15,7 @@ export PDK PDK_ROOT
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists control gates layout tone tone-transistors model-parameters model-spread \
+.PHONY: all netlists control gates layout merged tone tone-transistors model-parameters model-spread \
         test signoff dnl clean
 
 all: netlists control gates layout
@@ -41,6 +41,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # drawn analog cells, written by Magic into build/layout
 layout:
 	sh layout/run.sh
+
+# a trial outside the sign-off: the drawn cells extracted by Magic
+# (capacitance only) through `signoff extract`, then their parallel fingers
+# merged into one device each (doc/notes/extracted_fingers.md); no
+# configuration names these netlists
+DRAWN      := ota cmfb integrator1
+
+merged: layout
+	signoff extract signoff/integrator1.toml $(DRAWN)
+	@mkdir -p $(BUILD)/merged
+	for cell in $(DRAWN); do \
+	    python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Controller

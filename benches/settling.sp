@@ -144,8 +144,16 @@ xwp2b   p2b     0   cparasitic c=60f
 xwlat   latch   0   cparasitic c=40f
 xwcmi   vcmi    0   cparasitic c=20f
 
-* The cmfb lines and the sampling plates have no DC path with every phase
-* low at t = 0, so they start from the values of the running loop.
+* CLK low at t = 0 holds p1 low and p2 high. The clock generator's outputs
+* start in that state, so that the operating point need not find it through
+* the non-overlap latch: at ss_cold it failed there in mismatch samples and
+* with a ladder fault, every node going to NaN.
+.ic v(p1)=0 v(p1b)={vddd} v(p1d)=0 v(p1db)={vddd}
++   v(p2)={vddd} v(p2b)=0 v(p2d)={vddd} v(p2db)=0
+
+* The cmfb lines and the sampling plates have no DC path at t = 0 (top plates
+* floating or on a virtual ground), so they start from the values of the
+* running loop.
 .ic v(xint1.cmfb)=0.34 v(xint2.cmfb)=0.34
 +   v(xint1.sump)=0.3 v(xint1.sumn)=0.3 v(xint2.sump)=0.3 v(xint2.sumn)=0.3
 +   v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6

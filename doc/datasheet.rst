@@ -290,9 +290,9 @@ the corner and sample.
      - 63.26 dB
    * - ss_cold
      - 66.41 dB
-     - 5 of 10
-     - 64.69 dB
-     - 0.71 dB
+     - 10 of 10
+     - 64.94 dB
+     - 0.49 dB
      - 63.82 dB
    * - ff_hot
      - 64.24 dB
@@ -301,10 +301,10 @@ the corner and sample.
      - 1.24 dB
      - 61.13 dB
 
-Five samples at ss_cold did not run: the operating point of the model
-bench's settling deck fails in them, and the cause is not found. The
+The ss_cold row comes from a later run of its ten samples (the working tree of commit 4798159
+with the settling deck's start mended, doc/notes/model_spread.md). The
 quantizer's DNL in the same samples, from their ladder taps, threshold
-shifts and comparator offsets, is at most 0.380 LSB at tt, 0.229 LSB at
+shifts and comparator offsets, is at most 0.380 LSB at tt, 0.240 LSB at
 ss_cold and 0.658 LSB at ff_hot, where the samples' comparator offset sigma
 reaches 9.9 mV. The specification's DNL row is judged at tt on transistors
 (section 4.2).
