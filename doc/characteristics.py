@@ -54,8 +54,12 @@ def read_values(path):
 
 
 def cell_text(readings, corner):
-    """The figure at one corner, or the range over its mismatch samples."""
-    plain = [value for where, (value, _) in readings.items() if where == corner]
+    """The figure at one corner, or the range over its mismatch samples.
+
+    A row with its own conditions (`at`) is read at "CORNER temp=85 vdd=1.14
+    ...", and such a figure stands for its corner."""
+    plain = [value for where, (value, _) in readings.items()
+             if where == corner or (where.startswith(corner + " ") and " sample" not in where)]
     samples = [value for where, (value, _) in readings.items()
                if where.startswith(corner + " sample")]
     if plain:
