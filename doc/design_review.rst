@@ -250,7 +250,8 @@ The real-number model was run against an independent numpy loop
 runs of the model bench at tt, and the controller's two planted faults were
 applied to copies. M1 to M4 are the faults of the model's first cut
 (doc/notes/model_first_cut.md); M5 is a decision on the controller that the
-bench made visible.
+bench made visible; M6 was found by the model's mismatch samples at ss_cold
+and by the planted ladder fault in a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +305,18 @@ bench made visible.
        datasheet's test-mode section.
      - The controller's self-checking bench (logic_bench), which sets an
        unused code while running.
+   * - M6
+     - The model bench's settling deck lost its operating point at ss_cold
+       (every node NaN) in five of ten mismatch samples and with the ladder
+       fault, so those samples gave no figure and the fault was not caught
+       (clean-clone CI run of commit 4798159).
+     - serious
+     - The deck starts the clock generator's eight phases by .ic at the
+       state that CLK low holds, so the operating point no longer finds it
+       through the non-overlap latch (doc/notes/model_spread.md).
+     - All ten samples at ss_cold (signoff sim of the model bench with
+       --samples 10) and the faults check of the clean-clone CI run of
+       commit efb8593, where ladder_taps_swapped reads 28.25 to 28.78 dB.
 
 5 Review of the drawn core
 ==========================
