@@ -315,6 +315,11 @@ reaches 9.9 mV. The specification's DNL row is judged at tt on transistors
 The first integrator's core (OTA, CMFB, switches, Cs1 and Ci1) is drawn in
 Magic by one Tcl script a cell, with a common-centroid input pair and
 interdigitated unit capacitors with dummies. The other blocks are not drawn.
+The whole-circuit figures of section 4.2 are on the schematics of the OTA and
+CMFB: simulated on their extraction, in the clean-clone CI run of commit
+d01e3a5, the DAC path and closed-loop time constants at ss_cold read 1.723
+and 1.707 ns against their limit of 1.7 ns, so the drawn core does not yet
+meet the settling rows in the whole circuit (doc/notes/extracted_fingers.md).
 
 .. image:: integrator1_layout.png
    :alt: layout of the first integrator core

@@ -382,6 +382,12 @@ cover it.
        p1 rises.
      - serious
      - The latch figures are those of the comparator bench (4.00, 5.55 and
-       2.97 ns after CLK rises at tt, ss_cold and ff_hot). The rest is not
-       built yet.
-     - Open (signoff/pending, whole_extracted and the dnl row).
+       2.97 ns after CLK rises at tt, ss_cold and ff_hot). The whole
+       circuit on the drawn OTA and CMFB (fingers merged) missed dac_tau
+       and ota_closed_loop_tau at ss_cold (1.723 and 1.707 ns against
+       1.7 ns); wider DAC switches and more bias current, tried on it,
+       each leave a row missed, so the fix is in the OTA and its layout
+       (doc/notes/extracted_fingers.md). The DNL record's ten samples do
+       not fit CI's 200 CPU-minutes.
+     - Open (signoff/pending, whole_extracted and the dnl row); the
+       clean-clone CI run of commit d01e3a5 for the drawn cells.

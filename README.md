@@ -84,8 +84,11 @@ mismatch samples 64.38, 64.94 and 63.04 dB mean at tt, ss_cold and ff_hot
 (datasheet, section 5.3). The dnl row is not in CI: its ten samples were run
 outside CI on commit e174f4c, before the DAC's mid-level switches were
 widened, and have not been run since (signoff/pending, modulator:spec:dnl).
-The whole-circuit rows simulate the OTA and CMFB schematics
-(signoff/pending, whole_extracted).
+The whole-circuit rows simulate the OTA and CMFB schematics: on the drawn
+cells' extraction the settling rows missed at ss_cold (1.723 and 1.707 ns
+against 1.7 ns in the clean-clone CI run of commit d01e3a5, which was then
+reverted; signoff/pending, whole_extracted, and
+doc/notes/extracted_fingers.md).
 
 ### 3.1 Simulation cost
 

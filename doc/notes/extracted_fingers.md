@@ -61,20 +61,68 @@ two runs, a tone record and a CI run's tone record sharing the machine):
 The merged extraction costs 6.7 % more than the schematics, against 34 % for
 the unmerged extraction in the earlier comparison.
 
-## Not adopted
+## The first integrator's configuration stays on signoff's extraction
 
-The same trial on the first integrator's configuration gave the opposite:
-with the merged netlists, the integrator1 bench at ss_cold had run for more
-than 27 minutes when it was stopped, where the whole configuration on
-signoff's own extraction takes 680 s of wall time in CI. A shortened record
-of 400 ns at ss_cold took 131 s of analysis (34683 iterations, 10409 time
-points) on the unmerged extraction, and the merged one had not finished
-after four minutes when the machine was restarted. The cause is not found.
-The tone record at tt on the merged extraction read 62.46 dB at 5.88 s of CPU
-a clock and 289 time points a clock, against about 4.99 s a clock for CI's
-record on the schematics (the machine was shared, so the ratio is rough).
-The tone record is CI's longest path (2704 s of analysis starting about 12
-minutes in, for a run of about 60 minutes), so even the 6.7 % of dc_zero
-would take CI past its 60 minutes. No configuration names the merged
-netlists: the first integrator's rows stay on signoff's own extraction, the
-whole circuit on the schematics, and signoff/pending keeps whole_extracted.
+With the merged netlists in the first integrator's configuration, the
+integrator1 bench at ss_cold had run for more than 27 minutes when it was
+stopped, where on signoff's own extraction the configuration's spec group
+took 466 s and 533 s of wall time in the two CI runs below. A shortened record of 400 ns at
+ss_cold took 131 s of analysis (34683 iterations, 10409 time points) on the
+unmerged extraction, and the merged one had not finished after four minutes
+when the machine was restarted. The cause is not found. That configuration
+keeps signoff's own extraction, which the trial's `make merged` also uses
+as its input.
+
+## Failure: the whole circuit on the merged extraction
+
+Commit d01e3a5 named build/merged/ota.spice and build/merged/cmfb.spice as
+the `extracted` netlists of the OTA and CMFB in signoff/modulator.toml, so
+that every whole-circuit bench simulated the drawn cells. Its clean-clone
+CI run (`.ci/run`, empty HOME, 8 cores) took 53 min 16 s and 177
+CPU-minutes (48 min 19 s and 157 CPU-minutes on the schematics, commit
+efb8593) and ended SIGNOFF FAIL:
+
+| Row | Schematics (efb8593) | Merged extraction (d01e3a5) | Limit |
+|---|---|---|---|
+| dac_tau at ss_cold | 1.634 ns | 1.723 ns, missed | <= 1.7 ns |
+| ota_closed_loop_tau at ss_cold | 1.667 ns | 1.707 ns, missed | <= 1.7 ns |
+| dac_tau at tt, ff_hot | 1.315, 0.981 ns | 1.106, 0.755 ns | <= 1.7 ns |
+| ota_closed_loop_tau at tt, ff_hot | 1.186, 0.862 ns | 1.209, 0.900 ns | <= 1.7 ns |
+| tone at tt, one record | 65.66 dB | 62.46 dB | >= 60 dB |
+| cm_ringing_int2_cold_high at ff_hot | 2.105 mV | 3.648 mV | <= 5 mV |
+| tone record's CPU a clock | 3.92 s | 4.24 s | |
+| the nine dc records' analysis time | 4500 s | 5183 s | |
+
+Every other row was met with figures near the schematics' (the OTA rows
+equal those of the first integrator's configuration). The planted fault
+cmfb_refresh_reversed gave no figure: it patches the CMFB's schematic, and
+signoff then refused the merged netlist as an extraction of the patched
+cell, so the fault must be planted in the layout script as well once the
+whole circuit runs on the drawn CMFB.
+
+Cause: the extraction adds the drawn wiring's capacitance to the OTA's
+nodes, and at ss_cold the p2 network (the OTA loop with the top-plate
+switches, the DAC switch and the ladder's tap, one coupled pole, Settling on
+p2, section 3) had only 0.033 ns of margin on the schematics.
+
+Attempts: the first is the CI run above; the other two ran on scratch
+worktrees of commit d01e3a5 with the merged netlists, by `signoff sim
+signoff/modulator.toml BENCH --corner CORNER` for settling at ss_cold and
+ota_swing and ota_ac at ff_hot:
+
+| Attempt | dac_tau ss_cold | ota_closed_loop_tau ss_cold | Other row |
+|---|---|---|---|
+| 1: the merged extraction as it stands (the CI run above) | 1.723 ns | 1.707 ns | |
+| 2: DAC switches of taps 8 to 26 104u/0.45u (80u) | 1.709 ns | 1.695 ns | |
+| 3: bias R1 15u to 14u long, about 7 % more gm in every OTA | 1.666 ns | 1.653 ns | ota_gain_swing at ff_hot 53.71 dB (>= 55), ota_gain_hot_low at ff_hot 56.31 dB |
+
+The DAC switch is the smaller part of the pole, and widening it further
+buys little. More bias current closes the settling rows but takes the OTA's
+gain at the loop's outer swing at ff_hot below its row, because the PMOS
+stack runs out of headroom hot (OTA gain over the integrators' output swing, section 6). So neither
+knob outside the drawn core closes the rows without opening another; the
+fix belongs to the OTA and its layout (less capacitance on the fold and
+output nodes, or a bias that gives more current cold only), with the core
+redrawn. The commit was reverted: the whole circuit stays on the OTA and
+CMFB schematics, and signoff/pending keeps whole_extracted with these
+figures.
