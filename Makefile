@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 .PHONY: all netlists control gates layout merged tone tone-transistors model-parameters model-spread \
         test signoff dnl clean
 
-all: netlists control gates layout
+all: netlists control gates layout merged
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -42,11 +42,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 layout:
 	sh layout/run.sh
 
-# a trial outside the sign-off: the drawn cells extracted by Magic
-# (capacitance only) through `signoff extract`, then their parallel fingers
-# merged into one device each (doc/notes/extracted_fingers.md); no
-# configuration names these netlists
-DRAWN      := ota cmfb integrator1
+# the drawn OTA and CMFB extracted by Magic (capacitance only) through
+# `signoff extract` on the first integrator's configuration, then the
+# parallel fingers of each device merged into one instance
+# (doc/notes/extracted_fingers.md): the netlists that the whole-circuit
+# benches simulate for these cells
+DRAWN      := ota cmfb
 
 merged: layout
 	signoff extract signoff/integrator1.toml $(DRAWN)

@@ -61,8 +61,11 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
 * time within 1e-5 us at each corner (doc/notes/startup_operating_point.md).
 .option reltol=1e-3 method=trap klu
 
+* The first OTA's tail device is XF4 (tail vbp vdda) in the drawn OTA's
+* extraction with its twelve fingers merged (make merged), which every bench
+* simulates; a redraw that renames it stops the run on a missing vector.
 .control
-  save @n.xdut.x1.xm1.nsg13_lv_pmos[ids]
+  save @n.xdut.x1.xf4.nsg13_lv_pmos[ids]
 
   * Reference run: supplies up and bias forced conducting at t = 0. The mean
   * tail current over its second microsecond is the final value; the ramped
@@ -70,7 +73,7 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
   * was not used because it fails to converge with the clock generator at
   * ss_cold.
   tran 10n 2u uic
-  let itail = abs(@n.xdut.x1.xm1.nsg13_lv_pmos[ids])
+  let itail = abs(@n.xdut.x1.xf4.nsg13_lv_pmos[ids])
   let i_ref = 0
   meas tran i_ref avg itail from=1u to=2u
   set final = $&i_ref
@@ -82,9 +85,9 @@ xint2   x1p x1n x2p x2n vdacp vdacn vcm vcmi vbp vcp vcn vbn
   alterparam vfrom = 0
   alterparam icon = 0
   reset
-  save @n.xdut.x1.xm1.nsg13_lv_pmos[ids]
+  save @n.xdut.x1.xf4.nsg13_lv_pmos[ids]
   tran 10n 12u uic
-  let itail = abs(@n.xdut.x1.xm1.nsg13_lv_pmos[ids])
+  let itail = abs(@n.xdut.x1.xf4.nsg13_lv_pmos[ids])
   let dev   = abs(itail - $final) / $final
   let t90   = 0.9e-6
   let t_last = -1

@@ -38,10 +38,14 @@ C {lab_pin.sym} 1080 -200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1120 -170 0 0 {name=l15 lab=degen}
 C {lab_pin.sym} 1120 -200 0 0 {name=l16 lab=vss}
 T {4 units, K = 4} 1040 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=R1 w=1u l=15u body=vss model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=R1 w=1u l=10.8u body=vss model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -230 0 0 {name=l17 lab=degen}
-C {lab_pin.sym} 1400 -170 0 0 {name=l18 lab=vss}
-T {sets gm of M2 to about 1/R1} 1340 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -170 0 0 {name=l18 lab=degen_tc}
+C {sg13g2_pr/rsil.sym} 1700 -200 0 0 {name=R1T w=0.5u l=78u body=vss model=rsil spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -230 0 0 {name=l18a lab=degen_tc}
+C {lab_pin.sym} 1700 -170 0 0 {name=l18b lab=vss}
+T {R1 + R1T, about 3.9 k at 27 C: gm of M2 about 1/R} 1340 -150 0 0 0.2 0.2 {}
+T {rsil's +3100 ppm/K takes the sum to about +1000 ppm/K: about 4 % more OTA UGF cold, 2 % less hot} 1340 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=M5 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 180 60 0 0 {name=l20 lab=vbp}
