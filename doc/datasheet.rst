@@ -137,11 +137,15 @@ The three corners are tt (typical MOS, resistors and capacitors, 1.20 V,
 0.35 and 0.60 V at every corner. Every figure names its source:
 
 - schematic: the leaf cells from xschem with junction areas and estimated wire
-  loads, and the hand-written levels above them.
-- extracted: the OTA and CMFB drawn in Magic and extracted with capacitances
-  only, in the first integrator's configuration.
+  loads, and the hand-written levels above them, except the OTA and the
+  CMFB, which every bench simulates as drawn in Magic and extracted with
+  capacitances only (their parallel fingers merged into one device each).
+  Sign-off labels such a record schematic, because the other cells are.
+- extracted: the first integrator's configuration, where the OTA, the CMFB
+  and the whole first integrator core (switches, Cs1 and Ci1) are the
+  extraction.
 - model: the real-number model (section 5) with block parameters simulated
-  on the schematic at the same corner.
+  at the same corner on the same netlists as the whole-circuit benches.
 
 The thermal noise that the whole-circuit benches inject is an estimate from
 .noise of integrator 1 (about 168 uV rms a sample, differential, at tt), not
@@ -173,10 +177,15 @@ parameters of model/parameters_tt.txt, 8192 clocks a record).
      - Least
      - Greatest
    * - 20
-     - 65.39 dB
-     - 0.48 dB
-     - 64.78 dB
-     - 66.55 dB
+     - 65.41 dB
+     - 0.41 dB
+     - 64.62 dB
+     - 65.97 dB
+
+The model bench's own record, at the tone bench's bin and phase and one
+noise seed, reads 64.30 dB at tt in the CI run of section 4.2, below the
+least of these 20 records; it is the figure of the sndr row, not the
+design's.
 
 The model's SNDR over ten mismatch samples of the ladder and the comparators
 at each corner is given in section 5.3.
@@ -237,14 +246,14 @@ the model (measure/blocks.py).
      - tap 0 0.3660 V, tap 30 0.8496 V, -0.378 % a code
    * - OTA DC gain over the swing
      - ota_swing deck, 11 levels from -0.40 to +0.40 V, real CMFB
-     - 66.21 dB at 0 V, 56.72 dB at +-0.40 V
+     - 66.21 dB at 0 V, 56.76 dB at +-0.40 V
    * - DAC path and closed-loop time constants
      - settling deck, p2 of clocks 3 to 8
-     - 1.315 and 1.186 ns
+     - 1.106 and 1.207 ns
    * - slew rate
      - operating point of the OTA with its outputs held and its input
        overdriven, current into 0.7 pF a side
-     - 0.352 V/ns differential
+     - 0.354 V/ns differential
    * - input-referred noise a sample
      - .noise of each integrator in its sampling phase (kT/C of Cs, both
        sides and phases, 1.5 for the OTA)
@@ -269,7 +278,10 @@ the loop's mean.
 `make model-spread` runs the model bench over ten mismatch samples at each
 corner, outside CI. The table gives the model's SNDR for the -6 dBFS tone
 (8192 clocks) over the samples of one such run on commit 8e18699, with the
-nominal figure of each corner beside it (doc/notes/model_spread.md). Every
+nominal figure of each corner beside it (doc/notes/model_spread.md). These
+runs precede the bias resistor's change and the whole circuit's move to the
+drawn OTA and CMFB (section 6), so they are figures of the earlier design
+and have not been run since. Every
 figure is the model's, with block parameters simulated on the schematics in
 the corner and sample.
 
@@ -315,11 +327,8 @@ reaches 9.9 mV. The specification's DNL row is judged at tt on transistors
 The first integrator's core (OTA, CMFB, switches, Cs1 and Ci1) is drawn in
 Magic by one Tcl script a cell, with a common-centroid input pair and
 interdigitated unit capacitors with dummies. The other blocks are not drawn.
-The whole-circuit figures of section 4.2 are on the schematics of the OTA and
-CMFB: simulated on their extraction, in the clean-clone CI run of commit
-d01e3a5, the DAC path and closed-loop time constants at ss_cold read 1.723
-and 1.707 ns against their limit of 1.7 ns, so the drawn core does not yet
-meet the settling rows in the whole circuit (doc/notes/extracted_fingers.md).
+Every whole-circuit bench simulates the drawn OTA and CMFB from their
+extraction (doc/notes/extracted_fingers.md).
 
 .. image:: integrator1_layout.png
    :alt: layout of the first integrator core

@@ -323,8 +323,8 @@ and by the planted ladder fault in a clean-clone CI run.
 
 Commit a495c2a was read as netlists, decks and the logs and waveforms of one
 clean-clone CI run, and the tone record at tt was run with six more noise
-seeds. S1 is mended; S2 to S5 stand open here, each with the step that will
-cover it.
+seeds. S1 is mended, and S5 in part; S2 to S4 and the rest of S5 stand
+open here, each with the step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -383,11 +383,13 @@ cover it.
      - serious
      - The latch figures are those of the comparator bench (4.00, 5.55 and
        2.97 ns after CLK rises at tt, ss_cold and ff_hot). The whole
-       circuit on the drawn OTA and CMFB (fingers merged) missed dac_tau
-       and ota_closed_loop_tau at ss_cold (1.723 and 1.707 ns against
-       1.7 ns); wider DAC switches and more bias current, tried on it,
-       each leave a row missed, so the fix is in the OTA and its layout
-       (doc/notes/extracted_fingers.md). The DNL record's ten samples do
-       not fit CI's 200 CPU-minutes.
-     - Open (signoff/pending, whole_extracted and the dnl row); the
-       clean-clone CI run of commit d01e3a5 for the drawn cells.
+       circuit now simulates the drawn OTA and CMFB (fingers merged). On
+       them dac_tau and ota_closed_loop_tau first missed at ss_cold
+       (1.723 and 1.707 ns against 1.7 ns); wider DAC switches and more
+       bias current at every corner each left a row missed, and a bias
+       resistor of rppd and rsil in series (about +1000 ppm/K) raises the
+       OTAs' gm cold only (doc/notes/extracted_fingers.md). The DNL
+       record's ten samples do not fit CI's 200 CPU-minutes.
+     - The drawn core: the clean-clone CI run of commit f362e30 (1.681
+       and 1.666 ns at ss_cold, every whole-circuit row met). The dnl
+       row stays open (signoff/pending).

@@ -8,19 +8,20 @@ extracted cells cost 34 % more analysis time in dc_zero at tt and 43 % more CPU
 a clock in the tone record (Whole-circuit records cost more than 10 s a clock),
 and the whole-circuit benches stayed on the schematics.
 
-## Trial
+## Fix
 
-`make merged` takes Magic's extraction of each drawn cell through `signoff
-extract signoff/integrator1.toml ota cmfb integrator1` and merges the fingers
-with layout/merge_fingers.py: fingers with the same gate, bulk, model, width,
-length and diffusion areas and perimeters, drain and source taken in either
-order, become one instance with m equal to their count. The kit's model
-multiplies currents, charges and junctions by m, and its mismatch sigma
-scales with 1/sqrt(m), so the merged device is the same device. The OTA
-extracts as 39 devices in place of 154, the CMFB as 20, integrator1 as 87 in
-place of 260; named as the cells' `extracted` netlists in scratch copies of
-the two configurations, signoff's LVS matched them against the schematics
-(ota 17 devices, cmfb 20, integrator1 65).
+The build (`make merged`, part of `make all`) takes Magic's extraction of the
+OTA and the CMFB through `signoff extract signoff/integrator1.toml ota cmfb`
+and merges the fingers with layout/merge_fingers.py: fingers with the same
+gate, bulk, model, width, length and diffusion areas and perimeters, drain
+and source taken in either order, become one instance with m equal to their
+count. The kit's model multiplies currents, charges and junctions by m, and
+its mismatch sigma scales with 1/sqrt(m), so the merged device is the same
+device. The OTA extracts as 39 devices in place of 154 and the CMFB as 20.
+signoff/modulator.toml names the merged netlists as the two cells'
+`extracted` netlists, and signoff matches them against the schematics
+before any bench runs (ota 17 devices, cmfb 20; integrator1 65, in place of
+260 fingers, in a scratch copy of the first integrator's configuration).
 
 ## Failure on the way: a turned finger with a zero area
 
@@ -120,9 +121,51 @@ The DAC switch is the smaller part of the pole, and widening it further
 buys little. More bias current closes the settling rows but takes the OTA's
 gain at the loop's outer swing at ff_hot below its row, because the PMOS
 stack runs out of headroom hot (OTA gain over the integrators' output swing, section 6). So neither
-knob outside the drawn core closes the rows without opening another; the
-fix belongs to the OTA and its layout (less capacitance on the fold and
-output nodes, or a bias that gives more current cold only), with the core
-redrawn. The commit was reverted: the whole circuit stays on the OTA and
-CMFB schematics, and signoff/pending keeps whole_extracted with these
-figures.
+knob raised at every corner closes the rows without opening another. The
+commit was reverted (commit 4804e67) while a fix was sought.
+
+## Fix: a bias resistor that rises with temperature
+
+The constant-gm bias sets each OTA's gm to about 1/R1, and R1 was one rppd
+of 15u/1u, whose +170 ppm/K leaves gm nearly flat with temperature. The
+settling rows need more gm cold, and the swing row needs no more current
+hot. R1 is now an rppd of 10.8u/1u in series with an rsil of 78u/0.5u
+(+3100 ppm/K), about 3.9 k at 27 C as before and about +1000 ppm/K in sum,
+so gm rises cold and falls hot while tt stays where it was. Runs on a
+scratch worktree of commit d01e3a5 with the change (`signoff sim
+signoff/modulator.toml BENCH`, all three corners, merged extraction):
+
+| Figure | tt | ss_cold | ff_hot | Before the change |
+|---|---|---|---|---|
+| ota_ac UGF (MHz) | 244.87 | 205.69 | 307.65 | 244.30, 197.31, 314.98 |
+| ota_ac gain (dB) | 66.21 | 67.17 | 65.80 | 66.23, 67.51, 65.60 |
+| ota_ac phase margin (deg) | 73.70 | 75.89 | 69.02 | 73.71, 76.04, 68.92 |
+| gain at 1.14 V and 85 C (dB) | 61.27 | 62.41 | 58.96 | 60.61, 61.78, 58.25 |
+| ota_gain_swing (dB) | 56.76 | 56.27 | 57.26 | 56.85, 57.55, 56.25 |
+| dac_tau (ns) | | 1.681 | | 1.106, 1.723, 0.755 |
+| ota_closed_loop_tau (ns) | | 1.666 | | 1.209, 1.707, 0.900 |
+| startup (us) | 0.148 | 0.211 | 0.116 | |
+
+The time constants over the three corners read 0.761 to 1.681 ns and 0.914
+to 1.666 ns; cm_step's rows were met (at most 4 clocks, 0.94 mV and 2.76
+mV). The swing row's least figure moves from ff_hot (56.25 dB) to ss_cold
+(56.27 dB), so its margin is unchanged. The comparators take only vcmi from
+the bias cell, which the change leaves alone.
+
+Two more parts came with it. The planted fault cmfb_refresh_reversed now
+turns the refresh switches round in the layout script as well as in the
+schematic, so the faulted cell still matches and cm_step reads it (999
+clocks at tt in a patched copy). The start-up bench probed the first OTA's
+tail by its schematic name (xm1), which the extraction does not have; it
+now probes XF4, the tail's merged instance (tail vbp vdda, twelve fingers),
+and the run stops on a missing vector if a redraw renames it.
+
+## In CI
+
+The clean-clone CI run of commit f362e30 (`.ci/run`, empty HOME, 8 cores),
+with the merged extraction in every whole-circuit bench and the bias change,
+took 54 min 46 s and 183 CPU-minutes and ended SIGNOFF OPEN with only the
+dnl row open; the four planted faults were caught. Its settling rows at
+ss_cold read 1.681 and 1.666 ns, its tone record 61.43 dB at 4.41 s of CPU a
+clock, the model 64.30, 66.47 and 65.81 dB at tt, ss_cold and ff_hot, and
+the power 1.919 mW (the datasheet, section 4.2, has every row).
