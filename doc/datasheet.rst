@@ -141,11 +141,12 @@ The three corners are tt (typical MOS, resistors and capacitors, 1.20 V,
   CMFB, which every bench simulates as drawn in Magic and extracted with
   capacitances only (their parallel fingers merged into one device each).
   Sign-off labels such a record schematic, because the other cells are.
-- extracted: the first integrator's configuration, where the OTA, the CMFB
-  and the whole first integrator core (switches, Cs1 and Ci1) are the
-  extraction.
-- model: the real-number model (section 5) with block parameters simulated
-  at the same corner on the same netlists as the whole-circuit benches.
+- extracted ("layout" in the tables of section 4.2): the first integrator's
+  configuration, where the OTA, the CMFB and the whole first integrator
+  core (switches, Cs1 and Ci1) are the extraction.
+- model ("model, blocks on the schematic" in those tables): the real-number
+  model (section 5) with block parameters simulated at the same corner on
+  the same netlists as the whole-circuit benches.
 
 The thermal noise that the whole-circuit benches inject is an estimate from
 .noise of integrator 1 (about 168 uV rms a sample, differential, at tt), not
