@@ -20,6 +20,6 @@ vddd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
 levels = level(record_codes(record, count, int(params["settle_clocks"]), vddd))
 sndr = sndr_db(levels, int(params["vin_bin"]), round(1e6 * count / FCLK))
 
-spectrum_plot(levels, f"-6 dBFS tone, {count} clocks, tt, schematic: SNDR {sndr:.1f} dB in 1 MHz",
+spectrum_plot(levels, f"-6 dBFS tone, {count} clocks, tt, OTA and CMFB extracted: SNDR {sndr:.1f} dB in 1 MHz",
               image)
 print(f"sndr_db = {sndr:.2f}")
