@@ -130,7 +130,12 @@ The tone bench prints the cost of the whole circuit's transient at tt: 4.41
 s of CPU a clock at 288 time points a clock, rejected points included,
 against a target of 4 s a clock, which it missed here (3.92 s on the
 schematics in the clean-clone CI run of commit efb8593: the extracted OTA
-and CMFB hold their wiring's capacitances). The whole circuit holds 827 MOS
+and CMFB hold their wiring's capacitances). A second clean-clone run, of
+commit fc58d9d (documents and the model's parameter file on top of
+f362e30), gave the same verdicts and the same figures, 61.43 dB for the tone
+included, in 49 min 7 s and 178 CPU-minutes, with the tone record at 3.80 s
+of CPU a clock: the cost moves by about 15 % between two runs of the same
+circuit. The whole circuit holds 827 MOS
 on the schematics and 51 rppd resistors; the extraction has 39 devices for
 each OTA's 17 and 20 for each CMFB's 16, the OTA's shorted dummies
 included. The tone record starts about 11 minutes into the sign-off and
