@@ -15,7 +15,7 @@ export PDK PDK_ROOT
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists control gates layout merged tone tone-transistors model-parameters model-spread \
+.PHONY: all netlists control gates layout merged tone tone-transistors model-parameters model-spread tone-seeds range \
         test signoff dnl clean
 
 all: netlists control gates layout merged
@@ -136,5 +136,15 @@ signoff: all $(DEPS_STAMP)
 
 # quantizer DNL under mismatch, ten samples at tt, outside CI (about 15 min
 # of a core a sample)
+# the tone record at tt over 8 seeds of the injected noise, and the model fed
+# each record's own noise, outside CI (about 5 CPU-hours, 8 runs in parallel)
+tone-seeds: all $(DEPS_STAMP)
+	$(PYTHON) benches/tone_seeds.py
+
+# mean-code error at +-0.6 FS, the edge of the model's verified input range, at
+# every corner on transistors, outside CI (about 45 CPU-minutes)
+range: all $(DEPS_STAMP)
+	signoff sim benches/range.toml dc_range_neg dc_range_pos
+
 dnl: all $(DEPS_STAMP)
 	signoff sim benches/dnl.toml dnl --corner tt --samples 10

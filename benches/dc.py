@@ -13,7 +13,10 @@ from measure import blocks, model, whole
 from measure.record import record_codes
 from measure.sinc import dc_error_pct
 
-INPUTS = {"neg": -0.5, "zero": 0.0, "pos": 0.5}
+# the rows' inputs, and the edge of the input range that the model verifies
+# (the integrators' peaks within the OTA gain row's swing at every corner;
+# benches/range.toml, outside CI)
+INPUTS = {"neg": -0.5, "zero": 0.0, "pos": 0.5, "range_neg": -0.6, "range_pos": 0.6}
 SETTLE_CLOCKS = 16
 AVERAGE_CLOCKS = 64
 

@@ -35,6 +35,20 @@ def main():
     print(f"x1_peak_v = {result['x1_peak']:.4f}")
     print(f"x2_peak_v = {result['x2_peak']:.4f}")
     print(f"sndr_db = {result['sndr_db']:.2f}")
+
+    # input range: the largest level with a stable loop, and the largest with
+    # the integrators' peaks inside the OTA gain row's swing
+    points = []
+    for amplitude in model.RANGE_LEVELS:
+        point = model.range_point(folder / "model", values, amplitude, seed=SEED)
+        points.append((amplitude, point["stable"], point["peak_v"]))
+        errors = ", ".join(f"{error:+.3f}" for error in point["dc_errors_pct"])
+        print(f"range {amplitude:.2f} FS: {'stable' if point['stable'] else 'not stable'}, "
+              f"peak {point['peak_v']:.3f} V, dc errors {errors} % FS, "
+              f"tone {point['sndr_db']:.2f} dB")
+    stable_fs, swing_fs = model.input_range(points)
+    print(f"range_stable_fs = {stable_fs:.2f}")
+    print(f"range_swing_fs = {swing_fs:.2f}")
     print(f"model bench: {time.time() - started:.0f} s wall")
 
 

@@ -22,6 +22,14 @@ bins = rng.choice(np.arange(21, 250, 2), RECORDS, replace=False)
 phases = rng.uniform(0.0, 360.0, RECORDS)
 
 values = model.read_parameters(Path(sys.argv[1]))
+# an optional second argument scales the first integrator's noise, to weigh a
+# larger Cs1 (kT/C: noise scale 1/sqrt(Cs1 ratio))
+if len(sys.argv) > 2:
+    scale = float(sys.argv[2])
+    if not 0.0 < scale <= 10.0:
+        sys.exit(f"model_estimator: noise scale {scale} outside (0, 10]")
+    values["noise1_uv"] *= scale
+    print(f"noise1_uv scaled by {scale:.4f} to {values['noise1_uv']:.3f}")
 readings = []
 with tempfile.TemporaryDirectory() as folder:
     for index, (tone_bin, phase) in enumerate(zip(bins, phases)):

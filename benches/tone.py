@@ -16,9 +16,28 @@ from measure.spectrum import sndr_db
 
 BAND_HZ = 1e6
 
+# TONE_SEED (outside CI, make tone-seeds) draws the injected noise from another
+# seed and writes its unit sequence to noise_unit.txt, one value a clock, for
+# the model to replay.
+SEED = os.environ.get("TONE_SEED")
+
+
+def seeded(deck):
+    lines = deck.splitlines()
+    runs = [k for k, line in enumerate(lines) if line.strip() == "run"]
+    writes = [k for k, line in enumerate(lines) if line.startswith("wrdata dout.txt")]
+    if len(runs) != 1 or len(writes) != 1 or writes[0] < runs[0]:
+        raise ValueError("tone deck: expected one run line and one wrdata of dout.txt after it")
+    lines.insert(writes[0] + 1, "wrdata noise_unit.txt v(noise_u)")
+    lines[runs[0]:runs[0] + 1] = ["save v(noise_u)", f"setseed {int(SEED)}", "run"]
+    return "\n".join(lines) + "\n"
+
+
 folder = Path(os.environ["SIGNOFF_DIR"])
 params = deck_params(whole.WHOLE_DECK)
-log = whole.record(folder, "tone", {})
+log = whole.record(folder, "tone", {}, edit=seeded if SEED else None)
+if SEED:
+    print(f"noise_seed = {int(SEED)}")
 
 count = int(params["record_clocks"])
 codes = record_codes(folder / "dout.txt", count, int(params["settle_clocks"]),

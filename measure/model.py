@@ -185,3 +185,69 @@ def tone(folder, parameters, name="tone", seed=1, vin_bin=TONE_BIN, phase=0.0,
     band_bins = round(BAND_HZ * clocks / FCLK)
     return {"sndr_db": sndr_db(levels, vin_bin, band_bins), "levels": levels,
             "x1_peak": float(abs(x1).max()), "x2_peak": float(abs(x2).max())}
+
+
+# ----------------------------------------------------------------------------
+# Input range
+# ----------------------------------------------------------------------------
+
+# Input levels tried, in FS: a tone of that amplitude and DC inputs of both signs
+RANGE_LEVELS = [round(0.30 + 0.05 * k, 2) for k in range(15)]
+RANGE_TONE_CLOCKS = 2048
+RANGE_TONE_BIN = 21
+RANGE_DC_CLOCKS = 1024
+# the OTA's gain row (ota_gain_swing) is stated at +-0.40 V differential
+SWING_LIMIT_V = 0.40
+# a loop whose integrators pass 1 V differential has left its swing for good
+DIVERGED_V = 1.0
+# the dc rows' limit on the mean code error
+DC_ERROR_PCT = 0.5
+
+
+def range_point(folder, parameters, amplitude, seed=1):
+    """Stability and integrator peaks for a tone and two DC inputs of `amplitude` FS.
+
+    Stable means that every peak stays under DIVERGED_V and the mean code of
+    each DC record is within DC_ERROR_PCT of its input. The peak is the
+    largest of |x1| and |x2| over the three records, start-up included.
+    """
+    from measure.codes import level
+
+    result = tone(folder, parameters, name="range_tone", seed=seed, vin_bin=RANGE_TONE_BIN,
+                  amplitude=amplitude, clocks=RANGE_TONE_CLOCKS)
+    peaks = [result["x1_peak"], result["x2_peak"]]
+    errors = []
+    for sign in (1, -1):
+        stimulus = {"vin_dc": sign * amplitude, "vin_amp": 0, "vin_phase": 0, "vin_bin": 1,
+                    "record_clocks": RANGE_DC_CLOCKS,
+                    "clocks": RANGE_DC_CLOCKS + SETTLE_CLOCKS + 12}
+        reset, codes, x1, x2 = run(folder, parameters, stimulus, "range_dc", seed=seed)
+        codes = codes_after_release(reset, codes, RANGE_DC_CLOCKS, SETTLE_CLOCKS)
+        errors.append(100.0 * (float(level(codes).mean()) - sign * amplitude))
+        peaks += [float(abs(x1).max()), float(abs(x2).max())]
+    peak = max(peaks)
+    stable = peak < DIVERGED_V and all(abs(error) <= DC_ERROR_PCT for error in errors)
+    return {"stable": stable, "peak_v": peak, "dc_errors_pct": errors,
+            "sndr_db": result["sndr_db"]}
+
+
+def input_range(points, swing_limit=SWING_LIMIT_V):
+    """Largest levels up to which every level is stable, and also within the swing.
+
+    `points` are (level, stable, peak_v) with ascending levels. A level below
+    the first one tried is returned as 0.
+    """
+    levels = [point[0] for point in points]
+    if not points or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ValueError("input_range: no points, or levels not ascending")
+    stable_limit = swing_limit_level = 0.0
+    swing_open = True
+    for level_fs, stable, peak in points:
+        if not stable:
+            break
+        stable_limit = level_fs
+        if swing_open and peak <= swing_limit:
+            swing_limit_level = level_fs
+        else:
+            swing_open = False
+    return stable_limit, swing_limit_level

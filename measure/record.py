@@ -52,3 +52,22 @@ def record_codes(path, count, settle, vddd, fclk=FCLK):
         raise ValueError(f"record holds {len(codes)} codes after int_reset, "
                          f"needs {settle + count}")
     return codes[settle:settle + count]
+
+
+def per_clock(time, values, clocks, fclk=FCLK):
+    """The value held at the middle of each of the first `clocks` periods.
+
+    For a source that steps once a clock (the injected noise's trrandom), this
+    is the draw of each clock, in order from t = 0.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) == 0 or len(time) != len(values):
+        raise ValueError("per_clock: empty or unequal vectors")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("per_clock: time runs backwards")
+    period = 1.0 / fclk
+    instants = (np.arange(clocks) + 0.5) * period
+    if instants[-1] > time[-1]:
+        raise ValueError(f"per_clock: record ends at {time[-1]:.4g} s, before clock {clocks - 1}")
+    index = np.searchsorted(time, instants, side="right") - 1
+    return values[np.maximum(index, 0)]

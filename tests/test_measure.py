@@ -264,3 +264,34 @@ def test_pwl_points_keep_edges():
     assert list(v) == [0.0, 0.0, 1.2, 1.2]
     assert t[1] == pytest.approx(4.9) and t[2] == pytest.approx(5.0)
     assert np.allclose(np.interp(time, t, v), value)
+
+
+# ----------------------------------------------------------------------------
+# Noise draws a clock
+# ----------------------------------------------------------------------------
+
+
+def test_per_clock_reads_each_draw():
+    from measure.record import FCLK, per_clock
+    period = 1.0 / FCLK
+    # a staircase stepping at each period, with points near the steps
+    draws = [0.3, -1.2, 2.0, 0.7]
+    time, values = [], []
+    for k, draw in enumerate(draws):
+        for t in (k * period + 1e-12, (k + 0.3) * period, (k + 0.9) * period):
+            time.append(t)
+            values.append(draw)
+    assert list(per_clock(time, values, 4)) == draws
+    assert list(per_clock(time, values, 2)) == draws[:2]
+
+
+def test_per_clock_rejects_short_or_garbled():
+    import pytest
+    from measure.record import FCLK, per_clock
+    period = 1.0 / FCLK
+    with pytest.raises(ValueError):
+        per_clock([0.0, period], [1.0, 2.0], 3)
+    with pytest.raises(ValueError):
+        per_clock([0.0, 2 * period, period], [1.0, 2.0, 3.0], 1)
+    with pytest.raises(ValueError):
+        per_clock([], [], 1)

@@ -313,3 +313,45 @@ def test_missing_parameter_file_stops_the_run(binary, tmp_path):
 def test_missing_parameter_file_raises_on_reading(tmp_path):
     with pytest.raises(OSError):
         model.read_parameters(tmp_path / "no_such_file.txt")
+
+
+# ----------------------------------------------------------------------------
+# Input range
+# ----------------------------------------------------------------------------
+
+
+def test_input_range_stops_at_first_unstable_level():
+    points = [(0.5, True, 0.30), (0.6, True, 0.35), (0.7, False, 0.42), (0.8, True, 0.45)]
+    assert model.input_range(points) == (0.6, 0.6)
+
+
+def test_input_range_swing_limit_below_stable_limit():
+    points = [(0.5, True, 0.33), (0.6, True, 0.38), (0.7, True, 0.43), (0.8, True, 0.39),
+              (0.9, False, 9.9)]
+    # the peak back under the limit at 0.8 does not reopen the swing range
+    assert model.input_range(points) == (0.8, 0.6)
+
+
+def test_input_range_first_level_fails():
+    assert model.input_range([(0.3, False, 0.2), (0.4, True, 0.3)]) == (0.0, 0.0)
+    assert model.input_range([(0.3, True, 0.5), (0.4, True, 0.3)]) == (0.4, 0.0)
+
+
+def test_input_range_rejects_bad_points():
+    with pytest.raises(ValueError):
+        model.input_range([])
+    with pytest.raises(ValueError):
+        model.input_range([(0.6, True, 0.3), (0.5, True, 0.2)])
+
+
+def test_range_point_ideal_loop(tmp_path):
+    """The ideal loop is stable at 0.5 FS with its integrators near their
+    difference-equation levels, and leaves its swing at 1.0 FS."""
+    values = model.ideal_parameters(VREFP, VREFN, VCM)
+    inside = model.range_point(tmp_path, values, 0.5)
+    assert inside["stable"]
+    assert 0.2 < inside["peak_v"] < 0.45
+    assert all(abs(error) < 0.1 for error in inside["dc_errors_pct"])
+    outside = model.range_point(tmp_path, values, 1.0)
+    assert not outside["stable"]
+    assert outside["peak_v"] > model.DIVERGED_V
