@@ -9,6 +9,7 @@
 # (model/parameters_tt.txt), the deck's noise estimate for integrator 1 and no
 # noise of its own for integrator 2, as the transistor record injects none
 # there. Prints one row a seed and the mean and spread of each column.
+# `python3 benches/tone_seeds.py --analyse` reads the records of the last run.
 
 import os
 import subprocess
@@ -69,15 +70,16 @@ def replay(seed, folder, params, values):
 
 
 def main():
-    codes = run_seeds()
+    # --analyse reads the records of an earlier run in place of running them
+    codes = {seed: None for seed in SEEDS} if "--analyse" in sys.argv[1:] else run_seeds()
     params = deck_params(WHOLE_DECK)
     values = model.read_parameters(ROOT / "model" / "parameters_tt.txt")
     rows, failed = [], []
     for seed in SEEDS:
         folder = OUT / f"seed{seed}" / "spec" / "tone" / "tt"
         try:
-            if codes[seed] != 0:
-                raise RuntimeError(f"signoff sim exited with {codes[seed]}")
+            # signoff sim also exits with 1 when the record misses the tone
+            # row, so only a record without its figure is a failure
             log = (folder / "command.log").read_text()
             transistor = figure(log, "sndr_db")
             cost = figure(log, "cpu_s_per_clock")
@@ -87,6 +89,8 @@ def main():
             print(f"seed {seed}: failed: {error}")
             continue
         rows.append((seed, transistor, replayed, transistor - replayed, cost))
+        if codes[seed]:
+            print(f"seed {seed}: signoff sim exited with {codes[seed]} (the row's verdict)")
         print(f"seed {seed}: transistors {transistor:.2f} dB, model with the same noise "
               f"{replayed:.2f} dB, gap {transistor - replayed:+.2f} dB, {cost:.2f} s CPU a clock")
     if len(rows) >= 2:

@@ -56,7 +56,7 @@ The IP has the pins below.
      - common-mode reference, 0.60 V
    * - VINP, VINN
      - input
-     - differential input about VCM (section 4.3 gives the range verified so far)
+     - differential input about VCM, verified range +-0.60 FS (section 4.3)
    * - CLK
      - input
      - 32 MHz clock, 50 % duty
@@ -188,14 +188,46 @@ noise seed, reads 64.30 dB at tt in the CI run of section 4.2, below the
 least of these 20 records; it is the figure of the sndr row, not the
 design's.
 
+The transistor tone record itself, at the row's deck, bin and phase, was run
+at tt with eight seeds of the injected noise (`make tone-seeds` on commit
+17e0f57, schematic with the OTA and CMFB extracted; doc/notes/tone_seeds.md).
+This is the figure of the design on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Records
+     - Mean
+     - Standard deviation
+     - Least
+     - Greatest
+   * - 8 (512 clocks each)
+     - 61.83 dB
+     - 1.32 dB
+     - 59.77 dB
+     - 63.58 dB
+
+One record in eight (59.77 dB) is below the 60 dB of the specification, so
+the margin is about 1.4 standard deviations. The model fed each record's own
+noise reads 64.17 dB mean, so the circuit loses about 2 dB that the model
+does not account for; this is open.
+
 The model's SNDR over ten mismatch samples of the ladder and the comparators
 at each corner is given in section 5.3.
 
-The input range is verified so far to +-0.5 FS on transistors (the dc rows)
-and to -6 dBFS for the tone. The model holds the OTA's gain flat beyond the
-+-0.40 V differential that the ota_swing bench simulates, and it has no
-output limit, so its figures at larger inputs are not figures of the
-circuit. The plots mark those points.
+The input range is verified to +-0.60 FS (+-0.29 V differential) at every
+corner. The model bench searches 15 levels from 0.30 to 1.00 FS with each
+corner's block parameters (a tone of that amplitude and DC inputs of both
+signs): the loop is stable to 0.95 FS at every corner and overloads at
+1.00 FS, and the integrators' peaks stay within the +-0.40 V at which the
+ota_gain_swing row holds the OTA's gain to 0.60 FS at tt and ff_hot and
+0.65 FS at ss_cold (range_stable_fs and range_swing_fs in the CI run of
+section 4.2; doc/notes/input_range.md). On transistors, `make range` runs
+the dc bench at -0.6 and +0.6 FS at every corner outside CI: -0.052 to
++0.052 % FS on commit 17e0f57, inside the dc rows' +-0.5 % FS. Beyond
+0.60 FS the model holds the OTA's gain flat past +-0.40 V and has no output
+limit, so its figures there are not figures of the circuit; the plots mark
+those points.
 
 5 Real-number model
 ===================

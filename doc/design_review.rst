@@ -323,8 +323,8 @@ and by the planted ladder fault in a clean-clone CI run.
 
 Commit a495c2a was read as netlists, decks and the logs and waveforms of one
 clean-clone CI run, and the tone record at tt was run with six more noise
-seeds. S1 is mended, and S5 in part; S2 to S4 and the rest of S5 stand
-open here, each with the step that will cover it.
+seeds. S1 and S3 are mended, S4 and S5 in part; S2 and the rest of S4 and
+S5 stand open here, each with the step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -363,18 +363,24 @@ open here, each with the step that will cover it.
        loop's equations 0.8 FS drives X2 to about 0.48 V differential and
        1.0 FS diverges.
      - moderate
-     - Not built yet: the verified range from the model at each corner and
-       dc rows at its edge. The datasheet states the range verified so far
-       (+-0.5 FS on transistors).
-     - Open.
+     - The model bench searches the input range at each corner: stable to
+       0.95 FS, integrators within the ota_gain_swing row's +-0.40 V to
+       0.60 FS (0.65 at ss_cold). The pins state +-0.60 FS, and dc records
+       at +-0.6 FS on transistors read -0.052 to +0.052 % FS at every corner
+       (Input range: the model's stable range and the OTA's swing).
+     - range_stable_fs and range_swing_fs of the model bench in CI at every
+       corner; `make range` outside CI, since its six records would take
+       CI past its CPU budget (signoff/pending, dc_range_rows).
    * - S4
      - The tone row's one record (65.66 dB) is the highest of seven noise
        seeds at tt (mean 63.55 dB, standard deviation 1.60 dB).
      - serious
-     - Partly: the datasheet quotes the model's mean and spread over 20
-       bins and phases and over ten mismatch samples a corner. The
-       transistor record over 8 seeds and the model fed the same noise are
-       not built yet.
+     - Partly. `make tone-seeds` runs the record over 8 seeds: 61.83 dB
+       mean, 1.32 dB standard deviation, 59.77 dB at seed 3. The model fed
+       each record's own noise reads 2.34 dB more on average; the loss is
+       not isolated. A Cs1 twice as large gains 0.36 dB in the model and
+       was not taken (The tone record over eight noise seeds). The
+       datasheet quotes the 8-seed mean and spread.
      - Open (signoff/pending, tone_spread).
    * - S5
      - The whole circuit is not simulated on the drawn core, and the dnl row

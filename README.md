@@ -36,7 +36,7 @@ The IP has the pins below.
 | VSS | ground | one ground for both supplies |
 | VREFP, VREFN | input | ladder reference, 0.85 V and 0.35 V |
 | VCM | input | common-mode reference, 0.60 V |
-| VINP, VINN | input | differential input about VCM, range +-FS |
+| VINP, VINN | input | differential input about VCM, verified range +-0.6 FS (doc/notes/input_range.md) |
 | CLK | input | 32 MHz clock, 50 % duty |
 | RST_N | input | asynchronous reset, active low |
 | TEST_EN | input | test mode: loop open, quantizer fed from VINP and VINN |
@@ -81,7 +81,7 @@ integrator's configuration simulates the whole drawn core (extracted).
 | DAC path and closed-loop time constants on p2 (own rows) | <= 1.7 ns | 1.106, 1.207 | 1.681, 1.666 | 0.761, 0.914 | schematic, OTA and CMFB extracted |
 | Integrator 1 gain a1 (own row) | 0.495 to 0.505 | 0.4997 | 0.4979 | 0.5002 | extracted |
 | Controller: bench failures, unknown outputs after reset, route violations | 0 | 0, 0, 0 | | | RTL and stock flow |
-| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.1651 to 0.2968 | | | schematic, outside CI, commit e174f4c |
+| Quantizer DNL in test mode, 10 samples | <= 0.5 LSB | 0.1613 to 0.3000 | | | schematic, outside CI (`make dnl`, circuit of commit f362e30) |
 
 The transistor tone figure is one record and moves with every change of the
 circuit or the solver (signoff/pending, tone_spread): 65.66 dB on the OTA and
@@ -90,9 +90,10 @@ d01e3a5) and 61.43 dB here, with the bias change below. The model's estimate
 of the same tone over 20 bins, phases and noise seeds at tt, with the block
 parameters of this run, reads 65.41 dB mean with a standard deviation of
 0.41 dB (datasheet, section 4.3); the model bench's one record reads 64.30
-dB. The dnl row is not in CI: its ten samples were run outside CI on commit
-e174f4c, before the DAC's mid-level switches were widened, and have not been
-run since (signoff/pending, modulator:spec:dnl).
+dB. The dnl row is not in CI: its ten samples cost about 147 CPU-minutes and
+were run outside CI by `make dnl` on the circuit of commit f362e30, and four
+recorded attempts at a record that fits CI's budget are in
+doc/notes/dnl_record_cost.md (signoff/pending, modulator:spec:dnl).
 
 On the drawn OTA and CMFB the settling rows first missed at ss_cold (1.723
 and 1.707 ns, clean-clone CI run of commit d01e3a5). The bias resistor is
@@ -144,7 +145,7 @@ then runs alone, so it sets the run's wall time.
 What brought the cost down from 121 minutes and 394 CPU-minutes (clean clone of commit 346b06b):
 - ngspice sets the truncation tolerance trtol to 1 once an XSPICE instance is in the deck (the controller's d_cosim and bridges), which doubled the time points. The whole-circuit records now set xtrtol 7, trapezoidal at reltol 1e-3 with KLU, with a largest step of 200 ps: longer steps crossed the comparators' latch edge and stopped on a timestep collapse (289 against 452 time points a clock in the tone record).
 - The start-up records are as long as their row needs and run trapezoidal at reltol 1e-3 (about a quarter of their CPU at gear, the same figure within 1e-5 us).
-- The DNL record stays outside CI: at a 400 ps step, which would have made its ten samples cost about 2 CPU-hours, six of ten samples stopped on a timestep collapse at vrefp once the DAC's switches were widened (Quantizer DNL record). At a 200 ps step its ten samples cost about 2.5 CPU-hours, which with the 183 CPU-minutes above is past the budget.
+- The DNL record stays outside CI: at a 400 ps step, which would have made its ten samples cost about 2 CPU-hours, six of ten samples stopped on a timestep collapse at vrefp once the DAC's switches were widened (Quantizer DNL record). At a 200 ps step its ten samples cost 147 CPU-minutes (`make dnl`, 14.7 a sample). A 1 ns step with solver breakpoints over the latch edge saved about 10 % of the DNL record and 13 % of one whole-circuit record, and a histogram of 8 hits a code would halve the record, but together they leave CI near 230 CPU-minutes, so the row stays outside CI (Quantizer DNL record, the last section).
 
 Each changed solver setting was compared on one record with the earlier setting (doc/notes/whole_cpu.md, doc/notes/startup_operating_point.md, doc/notes/dnl_record_cost.md). The dc and start-up figures agree; the tone figure does not agree within the estimate's spread, in either direction (The solver gap changes sign), and that stays open.
 

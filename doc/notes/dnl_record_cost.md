@@ -39,3 +39,61 @@ With the current-limited comparator tail the ten samples read 0.1651 to 0.2968 L
 Sample 1 moves by one hit in a code (0.0625 LSB at 16 hits a code), the resolution of the histogram, and sample 2 by less. At about 12 min of a core a sample the ten samples would cost about 2 hours of CPU, so the bench moved into the configuration of CI (`signoff/modulator.toml`) at 400 ps, in the same commit (1fb07c6) that widened the DAC's switches of taps 8 to 26 from 40u to 80u for the settling rows (Settling on p2, section 6).
 
 Failure: in the clean-clone CI run of commit 1fb07c6, 6 of the 10 samples stopped on "Timestep too small" at node vrefp, between 1.02 and 7.05 us, and the other four read 0.2903, 0.2670, 0.3032 and 0.2202 LSB (samples 1, 5, 9 and 10). That run took 253 CPU-minutes with the six records cut short, past the budget of 240. Cause: the 400 ps step had been tried only with the 40u switches; the wider switches put twice the gate and junction charge onto the ladder at each DAC transition, and the record's steps across those edges collapse at vrefp, as they did at 1 ns with the narrower switches. Fix: the record returns to a 200 ps largest step and to its own configuration outside CI (`make dnl`, benches/dnl.toml), and the row stays in signoff/pending. A cheaper DNL record (fewer hits a code with a finer ramp step, or a threshold search in place of the histogram) is the way into CI that is left.
+
+## The current circuit, and a fourth attempt at a record that fits CI
+
+The ten samples were run again on the circuit of commit f362e30 (DAC switches
+of taps 8 to 26 at 80u, the bias resistor of rppd and rsil in series, the
+drawn OTA and CMFB do not enter this deck), at the 200 ps step, by
+`signoff sim benches/dnl.toml dnl --corner tt --samples 10 -j 5` on a
+worktree of commit fb743ad, with up to 14 other simulations sharing the
+eight cores in its last 15 minutes: 0.2150, 0.3000, 0.2146, 0.1613, 0.2186,
+0.2903, 0.1651, 0.2091, 0.2315 and 0.2315 LSB, every sample met. The run
+took 31.7 min of wall time and 146.7 CPU-minutes, 14.7 CPU-minutes a sample.
+Sample 2's worst code holds 11 hits against a mean of 15.7.
+
+Where the time goes. A 24-clock copy of sample 1's deck, run alone by
+ngspice with every time point written, takes 66.5 s of analysis (2.77 s a
+clock) at 235 accepted and 33 rejected points a clock and 3.4 Newton
+iterations a point. About 95 of the accepted points a clock fall in the
+edges (1.5 to 3 ns and 17 to 19 ns into the period); about 130 are the
+200 ps limit's floor between them, 2 to 3 points in every 0.5 ns. Eight
+such copies side by side take 78 to 83 s each, so the machine's load adds
+about 20 %.
+
+The attempt: a 1 ns limit between the edges, with the solver held back only
+where the comparators' latch edge can fall. A zero-volt pulse source into
+1 Mohm, joined to nothing else, puts breakpoints 2.5, 3.1, 3.7 and 4.3 ns and
+4.9, 5.5, 6.1 and 6.7 ns after CLK rises (the latch edge comes 2.97 to
+5.55 ns after CLK rises across the corners, comparator bench), so that the
+steps there stay short. Results:
+
+| Record | Largest step | Analysis | Figures |
+|---|---|---|---|
+| 24-clock copy of dnl sample 1, alone | 200 ps | 66.5 s, 5615 accepted points | |
+| the same | 1 ns, no breakpoints | 52.7 s, 3112 accepted points | ran through |
+| the same | 1 ns, breakpoints | 48.5 s, 3486 accepted points | ran through |
+| dnl samples 1 and 2, 272 clocks, two runs side by side with 6 others | 1 ns, breakpoints | 26.1 CPU-minutes for both | 0.2186 and 0.2329 LSB |
+| dc_zero at tt, whole circuit (`signoff sim ... dc_zero --corner tt -j 1`) | 1 ns, breakpoints | 78443 iterations, 20786 points | 0.000 % FS, as in CI |
+
+The DNL histograms of samples 1 and 2 differ from those at 200 ps by one
+hit in a few codes (sample 2's worst code 12 hits in place of 11), the
+resolution of the histogram. The whole-circuit record saves 13 % of its
+Newton iterations (90325 in the CI run of commit f362e30), the DNL record
+about 10 % of its CPU on the loaded machine and 27 % on the short copy alone.
+
+Why the row still stays outside CI. The clean-clone CI run uses 178 to 183 of
+its 200 CPU-minutes without the row. At about 13 CPU-minutes a sample, the
+16-hit record's ten samples cost about 130 CPU-minutes. A histogram of 8
+hits a code (8 clocks of settling and a 128-clock ramp, half the record)
+would cost about 65 CPU-minutes, and taking 13 % off every whole-circuit
+record (about 110 CPU-minutes) gives back about 14, so CI would need about
+230 CPU-minutes. Only a 4-hit histogram would fit, and its steps of 0.25 LSB
+cannot judge a limit of 0.5 LSB on figures of 0.16 to 0.30 LSB. The
+breakpoint setting was not taken: it was run on one whole-circuit record at
+one corner, and the earlier collapses at larger steps (sections above, and
+Whole-circuit records cost more than 10 s a clock) came at other corners
+and records. The dnl row stays in signoff/pending with these four attempts
+(gear at the block benches' tolerances; trapezoidal at 200 ps; 400 ps in
+CI; breakpoints with a 1 ns step and fewer hits), and `make dnl` gives its
+figure.
