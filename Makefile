@@ -134,8 +134,6 @@ test: $(DEPS_STAMP)
 signoff: all $(DEPS_STAMP)
 	signoff run $(CONFIG)
 
-# quantizer DNL under mismatch, ten samples at tt, outside CI (about 15 min
-# of a core a sample)
 # the tone record at tt over 8 seeds of the injected noise, and the model fed
 # each record's own noise, outside CI (about 5 CPU-hours, 8 runs in parallel)
 tone-seeds: all $(DEPS_STAMP)
@@ -146,5 +144,7 @@ tone-seeds: all $(DEPS_STAMP)
 range: all $(DEPS_STAMP)
 	signoff sim benches/range.toml dc_range_neg dc_range_pos
 
+# quantizer DNL under mismatch, ten samples at tt, outside CI (about 15 min
+# of a core a sample)
 dnl: all $(DEPS_STAMP)
 	signoff sim benches/dnl.toml dnl --corner tt --samples 10
