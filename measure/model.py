@@ -225,10 +225,20 @@ def range_point(folder, parameters, amplitude, seed=1):
         codes = codes_after_release(reset, codes, RANGE_DC_CLOCKS, SETTLE_CLOCKS)
         errors.append(100.0 * (float(level(codes).mean()) - sign * amplitude))
         peaks += [float(abs(x1).max()), float(abs(x2).max())]
-    peak = max(peaks)
-    stable = peak < DIVERGED_V and all(abs(error) <= DC_ERROR_PCT for error in errors)
+    stable, peak = range_verdict(peaks, errors)
     return {"stable": stable, "peak_v": peak, "dc_errors_pct": errors,
             "sndr_db": result["sndr_db"]}
+
+
+def range_verdict(peaks, errors_pct):
+    """(stable, largest peak) of one level's records; a peak or error that is
+    not finite is a loop that has left its range, wherever it stands."""
+    values = np.asarray(list(peaks) + list(errors_pct), dtype=float)
+    if len(peaks) == 0 or not np.all(np.isfinite(values)):
+        return False, float("inf")
+    peak = float(np.max(np.asarray(peaks, dtype=float)))
+    stable = peak < DIVERGED_V and all(abs(error) <= DC_ERROR_PCT for error in errors_pct)
+    return stable, peak
 
 
 def input_range(points, swing_limit=SWING_LIMIT_V):

@@ -344,6 +344,22 @@ def test_input_range_rejects_bad_points():
         model.input_range([(0.6, True, 0.3), (0.5, True, 0.2)])
 
 
+def test_range_verdict_takes_the_largest_peak_in_both_orders():
+    assert model.range_verdict([0.30, 0.38], [0.0, 0.01]) == (True, 0.38)
+    assert model.range_verdict([0.38, 0.30], [0.01, 0.0]) == (True, 0.38)
+    assert model.range_verdict([0.3, 1.2], [0.0, 0.0]) == (False, 1.2)
+    assert model.range_verdict([0.3, 0.3], [0.0, 0.6]) == (False, 0.3)
+    assert model.range_verdict([0.3, 0.3], [-0.6, 0.0]) == (False, 0.3)
+
+
+def test_range_verdict_not_finite_is_not_stable():
+    nan = float("nan")
+    assert model.range_verdict([nan, 0.3], [0.0, 0.0])[0] is False
+    assert model.range_verdict([0.3, nan], [0.0, 0.0])[0] is False
+    assert model.range_verdict([0.3, 0.3], [0.0, nan])[0] is False
+    assert model.range_verdict([], [0.0])[0] is False
+
+
 def test_range_point_ideal_loop(tmp_path):
     """The ideal loop is stable at 0.5 FS with its integrators near their
     difference-equation levels, and leaves its swing at 1.0 FS."""
