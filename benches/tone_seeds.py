@@ -49,14 +49,14 @@ def run_seeds():
     return {seed: job.returncode for seed, (job, _) in jobs.items()}
 
 
-def replay(seed, folder, params, values):
-    """SNDR of the model fed the record's own unit noise sequence."""
+def replay(seed, folder, log, params, values):
+    """SNDR of the model fed the record's own unit noise sequence; `log` is
+    the record's command log, which holds its noise estimate."""
     clocks = int(params["lead_clocks"] + params["settle_clocks"] + params["record_clocks"])
     time, (unit,) = read_wrdata(folder / "noise_unit.txt", ["v(noise_u)"])
     # The model also reads the draw of the edge that ends the record, which
     # the transistor record stops at; it reaches no code of the record.
     noise = list(per_clock(time, unit, clocks)) + [0.0]
-    log = (folder / "command.log").read_text()
     values = dict(values, noise1_uv=figure(log, "noise_uv"), noise2_uv=0.0)
     stimulus = {"vin_dc": 0.0, "vin_amp": params["vin_amp"], "vin_phase": params["vin_phase"],
                 "vin_bin": int(params["vin_bin"]), "record_clocks": int(params["record_clocks"]),
@@ -83,7 +83,7 @@ def main():
             log = (folder / "command.log").read_text()
             transistor = figure(log, "sndr_db")
             cost = figure(log, "cpu_s_per_clock")
-            replayed = replay(seed, folder, params, values)
+            replayed = replay(seed, folder, log, params, values)
         except (OSError, ValueError, RuntimeError) as error:
             failed.append(seed)
             print(f"seed {seed}: failed: {error}")
