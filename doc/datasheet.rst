@@ -77,7 +77,8 @@ The IP has the pins below.
      - output code, binary, registered on the falling CLK edge
    * - ATEST
      - analog output
-     - test pin behind the test mux, a series rppd and secondary ESD diodes
+     - test pin behind the test mux, a series rppd and secondary ESD diodes;
+       read during trim with a meter of high input resistance (section 3.4)
 
 3 Operation
 ===========
@@ -128,8 +129,13 @@ segments of Ru/8 below tap 0, so code 0 gives the widest span and code 15
 the narrowest. The tester reads the top level (TEST_SEL 20, tap 30) and the
 bottom level (TEST_SEL 5, tap 0) at ATEST for each code, computes the
 full-scale error V(tap 30) - V(tap 0) against FS, and keeps the code with the
-smallest error (the code nearer to 8 on a tie). The trim bench runs exactly
-this search (section 4).
+smallest error (the code nearer to 8 on a tie). ATEST lies behind the level
+channel's transmission gates and the series rppd, so the meter's input
+resistance divides each reading, and the search picks its code from the
+divided span. The meter on ATEST must therefore have an input resistance
+that is high against the channel and the series rppd: a 1 Mohm meter makes
+the search fail the full-scale row (fs_trimmed). The trim bench runs exactly
+this search and reads ATEST with 10 pF and no DC load (section 4).
 
 4 Electrical characteristics
 ============================
@@ -158,6 +164,10 @@ The thermal noise that the whole-circuit benches inject is an estimate from
 .noise of integrator 1 (about 168 uV rms a sample, differential, at tt), not
 a transient noise simulation. The same holds for the model's noise, which is
 drawn from a seeded Gaussian with the .noise estimate of each integrator.
+Each estimate simulates one sampling capacitor in p1 with .noise and scales
+it by sqrt(6) for both sides, both phases and the OTA's excess noise in p2
+(section 5.2): the OTA's share in p2 is taken as 1.5 kT/C and is not
+simulated.
 
 4.2 Figures
 -----------

@@ -43,7 +43,7 @@ The IP has the pins below.
 | TEST_SEL[4:0] | input | test mux channel (0 off, 1 to 4 X1P X1N X2P X2N, 5 to 20 levels 0 to 15) |
 | TRIM[3:0] | input | full-scale trim, mid code 8, about 0.4 % FS a step |
 | DOUT[3:0] | output | output code, binary, registered on the falling CLK edge |
-| ATEST | analog output | test pin behind the test mux, a series rppd and secondary ESD diodes |
+| ATEST | analog output | test pin behind the test mux, a series rppd and secondary ESD diodes; read during trim with a meter of high input resistance (datasheet, section 3.4 Trim procedure) |
 
 After reset the controller holds the integrators in reset (int_reset) for 8
 clocks and then lets the loop run. The reset joins the two summing nodes and
