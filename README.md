@@ -176,6 +176,17 @@ b652d1d, 57 min 42 s and 194 CPU-minutes): the cost moves by about 20 %
 between runs of the same circuit, so the 60-minute target has little
 margin (3.92 s a clock on the schematics in the clean-clone CI run of commit
 efb8593: the extracted OTA and CMFB hold their wiring's capacitances).
+Two clean-clone CI runs of commit a85e0a1, which changes documents only,
+read every figure of the datasheet's section 4.2 as the run of commit
+0c82798 did (the tables regenerated from their builds are the same), and
+took 76 min 17 s and 247 CPU-minutes (HOME emptied by env -i, timed by GNU
+time), then 66 min 16 s and 215 CPU-minutes (`git clone` into /tmp and
+`HOME=$(mktemp -d) bash -c 'time .ci/run'`, user CPU), with tone records of
+5.90 and 5.25 s a clock.
+Both are past the targets of 60 minutes and 200 CPU-minutes and inside
+CI's 120 minutes. Wall time, CPU and the tone's cost a clock rose by about
+the same factor on the same circuit and solver set-up, which points to a
+slower machine in those runs; no run isolated it.
 The whole circuit holds 831 MOS on the schematics (827 before the split
 reset switches of integrator 1) and 51 rppd resistors; the extraction has 39 devices for
 each OTA's 17 and 20 for each CMFB's 16, the OTA's shorted dummies
